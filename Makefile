@@ -1,0 +1,114 @@
+# Lierz: builds from source into build/. `make` builds everything below.
+
+.PHONY: all
+all: logic
+
+# ---------------------------------------------------------------------------------------------------
+# Logic: rtl/lierz_logic.sv synthesised onto sky130_fd_sc_hd, its co-simulation programs for the
+# benches (benches/logic.inc), its transistor-level netlist for the power bench, and its Icarus bench.
+#   make logic          netlist, co-simulation programs, transistor netlist
+#   make logic-bench    self-checking Icarus bench of the RTL and of the netlist against
+#                       benches/lierz_ref.py; prints failures = N and unknown_outputs = N
+# ---------------------------------------------------------------------------------------------------
+PDK_ROOT   ?= /opt/pdk
+HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_VLOG    := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+HD_SPICE   := $(HD)/spice/sky130_fd_sc_hd.spice
+LOGIC      := build/logic
+CASES      := function fullscale settling sfdr
+# The kit's functional cell models: gates without delay; flip-flops with the kit's UNIT_DELAY hook set
+# to 1 ps from clock to Q, so that flip-flops clocked by one edge never race in a zero-delay netlist.
+GATE_MODEL := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001
+
+# Yosys: read, synthesise flat, legalise the flip-flops to the kit's (a falling-edge flip-flop with a
+# set becomes a rising-edge one on an inverted clock), map, tie constants, no assign left.
+define SYNTH_SCRIPT
+read_liberty -lib $(HD_LIB)
+read_slang rtl/lierz_logic.sv
+synth -flatten -top lierz_logic
+dfflegalize -cell $$_DFF_P_ x -cell $$_DFF_PN0_ x -cell $$_DFF_PN1_ x -cell $$_DFF_NN0_ x
+opt_merge
+dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*
+abc -liberty $(HD_LIB) -dont_use *lpflow*
+opt_merge -share_all
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+splitnets
+opt_clean -purge
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
+check -assert
+tee -q -o $(LOGIC)/lierz_logic.stat stat -liberty $(HD_LIB)
+write_verilog -noattr -noexpr -nohex -nodec $(LOGIC)/lierz_logic.v
+endef
+export SYNTH_SCRIPT
+
+.PHONY: logic logic-bench
+logic: $(LOGIC)/lierz_logic.v $(LOGIC)/lierz_logic.spice \
+       $(CASES:%=$(LOGIC)/lierz_cosim_%.vvp) $(LOGIC)/lierz_player_sfdr.vvp
+
+$(LOGIC):
+	mkdir -p $@
+
+.SECONDARY: $(CASES:%=$(LOGIC)/case_%.svh)
+
+$(LOGIC)/lierz_logic.v: rtl/lierz_logic.sv Makefile | $(LOGIC)
+	echo "$$SYNTH_SCRIPT" > $(LOGIC)/synth.ys
+	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -s $(LOGIC)/synth.ys
+
+$(LOGIC)/lierz_logic.spice: $(LOGIC)/lierz_logic.v benches/logic_netlist.py
+	python3 benches/logic_netlist.py $< $(HD_SPICE) $@
+
+$(LOGIC)/case_%.svh: tests/cases/%.txt benches/lierz_ref.py | $(LOGIC)
+	python3 benches/lierz_ref.py --svh $< > $@
+
+# Player and synthesised logic, one program a case (d_cosim runs one Icarus program a deck).
+$(LOGIC)/lierz_cosim_%.vvp: $(LOGIC)/case_%.svh benches/lierz_cosim.sv $(LOGIC)/lierz_logic.v
+	iverilog $(GATE_MODEL) -DLIERZ_CASE='"$<"' -s lierz_cosim -o $@ \
+	    $(HD_VLOG) $(LOGIC)/lierz_logic.v benches/lierz_cosim.sv
+
+# The player alone, for the power bench's transistor-level logic.
+$(LOGIC)/lierz_player_%.vvp: $(LOGIC)/case_%.svh benches/lierz_cosim.sv
+	iverilog -g2012 -DLIERZ_CASE='"$<"' -s lierz_cosim_player -o $@ benches/lierz_cosim.sv
+
+# The self-checking bench: the RTL and the netlist, each case, and the reset test.
+TB_SOURCES := benches/lierz_logic_tb.sv benches/lierz_cosim.sv
+
+$(LOGIC)/tb_rtl_%.vvp: $(LOGIC)/case_%.svh $(TB_SOURCES) rtl/lierz_logic.sv
+	iverilog -g2012 -DLIERZ_CASE='"$<"' -s lierz_logic_tb -o $@ rtl/lierz_logic.sv $(TB_SOURCES)
+
+$(LOGIC)/tb_gate_%.vvp: $(LOGIC)/case_%.svh $(TB_SOURCES) $(LOGIC)/lierz_logic.v
+	iverilog $(GATE_MODEL) -DLIERZ_CASE='"$<"' -s lierz_logic_tb -o $@ \
+	    $(HD_VLOG) $(LOGIC)/lierz_logic.v $(TB_SOURCES)
+
+$(LOGIC)/tb_reset_rtl.vvp: benches/lierz_logic_tb.sv rtl/lierz_logic.sv | $(LOGIC)
+	iverilog -g2012 -DLIERZ_RTL -s lierz_logic_reset_tb -o $@ rtl/lierz_logic.sv benches/lierz_logic_tb.sv
+
+$(LOGIC)/tb_reset_gate.vvp: benches/lierz_logic_tb.sv $(LOGIC)/lierz_logic.v
+	iverilog $(GATE_MODEL) -s lierz_logic_reset_tb -o $@ $(HD_VLOG) $(LOGIC)/lierz_logic.v benches/lierz_logic_tb.sv
+
+logic-bench: $(CASES:%=$(LOGIC)/tb_rtl_%.vvp) $(CASES:%=$(LOGIC)/tb_gate_%.vvp) \
+             $(LOGIC)/tb_reset_rtl.vvp $(LOGIC)/tb_reset_gate.vvp benches/logic_bench.py benches/lierz_ref.py
+	python3 benches/logic_bench.py
+
+# ---------------------------------------------------------------------------------------------------
+# Sign-off and the main job.
+#   make test     the project's tests: signoff run on every configuration in signoff/, then the list
+#                 of what is still open (signoff/pending); fails when sign-off fails
+#   make sfdr     the main job: the 60.55 MHz tone at typical through the whole circuit, printing
+#                 SFDR and drawing its spectrum into docs/spectrum_tt.png
+# ---------------------------------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SFDR_RUN := build/signoff/lierz.sim.sfdr/spec/sfdr/tt
+
+.PHONY: test sfdr
+test: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+sfdr: all
+	signoff sim signoff/lierz.toml sfdr --corner tt
+	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66e-9 --png docs/spectrum_tt.png \
+	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (schematic)"

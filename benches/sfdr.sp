@@ -1,0 +1,47 @@
+Lierz sfdr: the 60.55 MHz tone, DRRZ on, whole circuit with its co-simulated logic
+* The architecture, section Benches: at least 8 cycles to settle, then exactly 128 cycles, sampled
+* 32 times a period (each sample the mean over its 125 ps interval: benches/spectrum.py), coherent FFT
+* of V(outp) - V(outn); fundamental over the largest other bin in (0, fs/2].
+* Case: tests/cases/sfdr.txt (reset, then the tone of tests/cases/sine_31of128.txt). Cycle n's rising
+* clock pin edge is at 2 + 4n ns; reset and its two swallowed vectors take cycles 0 to 3, the tone's
+* first data phase is cycle 5, the record takes cycles 16 to 143 (t0 = 66 ns).
+.include ../spice/lierz_dac.spice
+.include logic.inc
+
+* Supply: the bench's 1.8 V rail (corner value), ideal: the on-chip rail and its decoupling are not
+* modelled yet.
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* Reference: 1.0 V from the bench through 1 kohm, decoupled at the pin by 10 pF.
+vref vref_s 0 {vref}
+rref vref_s vref 1k
+cref vref 0 10p
+
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2 ns.
+vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+rclk clk_s clk 50
+
+xdac vdd vss vref clk
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34
++ ckl outp outn lierz_dac
+* 2 pF per output (the architecture, section Benches).
+coutp outp 0 2p
+coutn outn 0 2p
+
+* The logic with the tone; tdl puts its outputs in the middle of the interface window at tt.
+xlogic vdd vss ckl
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34
++ lierz_logic_sfdr tdl=0.45n
+
+.save v(outp) v(outn)
+.tran 50p 580n
+.control
+set num_threads=1
+run
+set wr_singlescale
+wrdata sfdr.dat v(outp)-v(outn)
+.endc
+.end
