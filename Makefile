@@ -110,5 +110,5 @@ test: all
 
 sfdr: all
 	signoff sim signoff/lierz.toml sfdr --corner tt
-	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66e-9 --png docs/spectrum_tt.png \
+	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66.0037e-9 --png docs/spectrum_tt.png \
 	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (schematic)"

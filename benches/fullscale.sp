@@ -2,7 +2,7 @@ Lierz fullscale: differential full scale, code 255 less code 0, settled data pha
 * The architecture, section Benches. Case tests/cases/fullscale.txt (reset, 127 x 3, 255 x 8, 0 x 8,
 * 127 x 2): data phases 6 to 13 show 255 and 14 to 21 show 0 (benches/lierz_ref.py). The settled level
 * of each is the mean over the last 0.3 ns of its last data phase: cycle 13 and cycle 21, whose clock
-* pin falls through 50% at 4.05 + 4n ns (first rise at 2 ns, 100 ps edges).
+* pin falls through 50% at 4.0537 + 4n ns (first rise at 2.0037 ns, 100 ps edges).
 .include ../spice/lierz_dac.spice
 .include logic.inc
 
@@ -15,8 +15,9 @@ vref vref_s 0 {vref}
 rref vref_s vref 1k
 cref vref 0 10p
 
-* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2 ns.
-vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off the step grid:
+* a source corner on a round time can stop ngspice with "Timestep too small").
+vclk clk_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 
 xdac vdd vss vref clk
@@ -39,8 +40,8 @@ xlogic vdd vss ckl
 set num_threads=1
 run
 let vd = v(outp) - v(outn)
-meas tran v255 avg vd from=55.75n to=56.05n
-meas tran v0 avg vd from=87.75n to=88.05n
+meas tran v255 avg vd from=55.7537n to=56.0537n
+meas tran v0 avg vd from=87.7537n to=88.0537n
 let vfs = v255 - v0
 echo "vfs_vpp = $&vfs"
 .endc

@@ -14,16 +14,16 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * Reference and clock, one source each per DAC: 1.0 V through 1 kohm with 10 pF at the pin;
-* 250 MHz from 50 ohm, 100 ps edges, first rise at 2 ns.
+* 250 MHz from 50 ohm, 100 ps edges, first rise at 2.0037 ns (off the step grid).
 vrefe vrefe_s 0 {vref}
 rrefe vrefe_s vrefe 1k
 crefe vrefe 0 10p
 vrefl vrefl_s 0 {vref}
 rrefl vrefl_s vrefl 1k
 crefl vrefl 0 10p
-vclke clke_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+vclke clke_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclke clke_s clke 50
-vclkl clkl_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+vclkl clkl_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclkl clkl_s clkl 50
 
 xe vdd vss vrefe clke

@@ -8,7 +8,7 @@
 *
 * Cycle convention (benches/lierz_ref.py models it, sample by sample):
 *   cycle n is the n-th rising edge of ckl, n = 0 the first after t = 0. The bench's clk pin starts low
-*   and rises first at 2 ns, period 4 ns, so ckl starts low.
+*   and rises first at 2.0037 ns, period 4 ns, so ckl starts low.
 *   Vector n of a case (d, mode, rst_n) is on the logic's d and rst_n from the falling ckl edge before
 *   rising edge n (from t = 0 for n = 0), so rising edge n registers d of vector n; a change of mode in
 *   vector n is applied 1 ns after rising edge n - 1 (mid data phase: the design review's R3).

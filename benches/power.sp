@@ -3,9 +3,9 @@ Lierz power: supply power at 250 MS/s, DRRZ on, the 60.55 MHz tone, analog block
 * cells from the synthesised netlist (build/logic/lierz_logic.spice, written by benches/logic_netlist.py);
 * mean power of every IP supply: the DAC's rail (vsup) and the logic's (vlog), both at the corner's vdd.
 * The case player (co-simulated, case tests/cases/sfdr.txt) drives d, mode and rst_n through kit buffers
-* on the bench's own rail (vdrv), which is not counted. Cycle n's clock pin edge rises at 2 + 4n ns; the
-* tone's first data phase is cycle 5; power is averaged over cycles 8 to 39 (32 cycles), from the 50%
-* rising crossing of cycle 8 (34.05 ns) to that of cycle 40 (162.05 ns).
+* on the bench's own rail (vdrv), which is not counted. Cycle n's clock pin edge rises at 2.0037 + 4n ns; the
+* tone's first data phase is cycle 5; power is averaged over cycles 6 to 37 (32 cycles), from the 50%
+* rising crossing of cycle 6 (26.0537 ns) to that of cycle 38 (154.0537 ns).
 .include ../spice/lierz_dac.spice
 .include logic.inc
 .include ../build/logic/lierz_logic.spice
@@ -20,8 +20,9 @@ vref vref_s 0 {vref}
 rref vref_s vref 1k
 cref vref 0 10p
 
-* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2 ns.
-vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off the step grid:
+* a source corner on a round time can stop ngspice with "Timestep too small").
+vclk clk_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 
 xdac vdd vss vref clk
@@ -113,14 +114,14 @@ xor34 rq34 vss vss vddl vddl r34 sky130_fd_sc_hd__buf_2
 xplay vdrv vss ckl d0 d1 d2 d3 d4 d5 d6 d7 mode rst_n lierz_player_sfdr
 
 .save v(vdd) v(vddl) i(vsup) i(vlog)
-.tran 50p 164n
+.tran 50p 154.2n
 .control
 set num_threads=1
 run
 let pdac = -v(vdd) * i(vsup)
 let plog = -v(vddl) * i(vlog)
-meas tran pdac_w avg pdac from=34.05n to=162.05n
-meas tran plog_w avg plog from=34.05n to=162.05n
+meas tran pdac_w avg pdac from=26.0537n to=154.0537n
+meas tran plog_w avg plog from=26.0537n to=154.0537n
 let p_mw = 1000 * (pdac_w + plog_w)
 let pdac_mw = 1000 * pdac_w
 let plog_mw = 1000 * plog_w

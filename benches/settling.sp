@@ -19,8 +19,9 @@ vref vref_s 0 {vref}
 rref vref_s vref 1k
 cref vref 0 10p
 
-* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2 ns.
-vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off the step grid:
+* a source corner on a round time can stop ngspice with "Timestep too small").
+vclk clk_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 
 xdac vdd vss vref clk

@@ -3,8 +3,8 @@ Lierz sfdr: the 60.55 MHz tone, DRRZ on, whole circuit with its co-simulated log
 * 32 times a period (each sample the mean over its 125 ps interval: benches/spectrum.py), coherent FFT
 * of V(outp) - V(outn); fundamental over the largest other bin in (0, fs/2].
 * Case: tests/cases/sfdr.txt (reset, then the tone of tests/cases/sine_31of128.txt). Cycle n's rising
-* clock pin edge is at 2 + 4n ns; reset and its two swallowed vectors take cycles 0 to 3, the tone's
-* first data phase is cycle 5, the record takes cycles 16 to 143 (t0 = 66 ns).
+* clock pin edge is at 2.0037 + 4n ns; reset and its two swallowed vectors take cycles 0 to 3, the tone's
+* first data phase is cycle 5, the record takes cycles 16 to 143 (t0 = 66.0037 ns).
 .include ../spice/lierz_dac.spice
 .include logic.inc
 
@@ -18,8 +18,9 @@ vref vref_s 0 {vref}
 rref vref_s vref 1k
 cref vref 0 10p
 
-* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2 ns.
-vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off the step grid:
+* a source corner on a round time can stop ngspice with "Timestep too small").
+vclk clk_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 
 xdac vdd vss vref clk

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-T_FIRST = 2e-9
+T_FIRST = 2.0037e-9
 T = 4e-9
 EDGE = 100e-12
 LEVEL_WINDOW = 0.3e-9

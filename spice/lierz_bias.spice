@@ -87,8 +87,9 @@ xrnb vdd nb sky130_fd_pr__res_generic_po w=0.42 l=400
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ^ nb diode, long for matching to the tail and sink
 * vbc: diode-connected lvt PMOS from vdd, fed by a sink of 2x the nb current.
-xbd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* ^ narrow: at 2 x 16 uA its V_SG exceeds the cascode's by the source's V_DS (0.43 V at typical)
+xbd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
+* ^ narrow: at 2 x 16 uA its V_SG exceeds the cascode's by the source's V_DS (0.43 V at typical);
+*   W = 2.3 um splits the margin at the low-resistor slow corner: source 58 mV, cascode 55 mV
 xns vbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Decoupling, MIM (2 fF/um^2), bottom plate to vdd: vbp 2.0 pF (the array's gates add ~20 pF),
 * vbc 9.8 pF: a full MSB step couples ~1.5 fC into vbc through 31 cascodes' C_gd,

@@ -5,7 +5,7 @@
 *   ck high (data phase): transparent to b; ck low (zero phase): transparent to r.
 *   b = 1 (or r = 1) gives sp low and sn high: the PMOS switch to o1 conducts.
 *   sp and sn swing vss to vdd; each drives one switch gate of its cell (the MSB switch,
-*   pfet_01v8_lvt 18 um x 0.35 um with its well on the switch source node, about 50 fF) over
+*   pfet_01v8_lvt 18 um x 0.35 um, its well on vdd, about 50 fF) over
 *   about 2.5 ohm and 2 fF of wire.
 *
 * Four stages from the clock pin to the switch gate (the architecture, section Budgets): the pin
@@ -27,11 +27,10 @@
 *      source node is never left floating. While x and y both sit low in the clock crossover,
 *      the NOR pair holds its state.
 *   The edges are deliberately moderate (10-90: about 125 ps at typical, 100 to 175 ps over the
-*   corners): the switch couples its gate into the switch source node through its channel and,
-*   with its well on that node, through its gate-to-well capacitance, about C_ox W L = 50 fF in
-*   all; faster edges move that node further for no gain in settling, which the clock pin to
-*   switch delay (0.55 ns at ss_hot) bounds. Even so that node moves 0.2 to 0.27 V at an MSB
-*   edge with the present cell (the architecture budgets 50 mV): see the design's failure notes.
+*   corners): the switch couples its gate into the switch source node through its channel;
+*   faster edges move that node further for no gain in settling, which the clock pin to switch
+*   delay (0.55 ns at ss_hot) bounds. With the switch wells on vdd that node moves 73 to 81 mV at
+*   an MSB edge (settling bench; the architecture budgets 50 mV): see the design's failure notes.
 * No node is left to a race at the operating point: x and y are static functions of ck, b and r,
 * and with x /= y the NOR pair has one solution, so every latch starts from a defined state.
 *
