@@ -106,6 +106,8 @@ test: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
+	echo "== run times (minutes, wall time under the run's own load)"; \
+	python3 benches/run_times.py build/signoff/lierz || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 sfdr: all

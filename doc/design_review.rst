@@ -33,8 +33,10 @@ current of ss_cold) lies within the stated range and has the least headroom.
 *Now.* The project's configuration adds the corner ss_cold_rlow (ss, 1.71 V, 0 C, resistors and
 capacitors low). Every locked row that holds at every corner (function, fullscale, settling, sfdr,
 stability, start-up) runs there too, at its locked limit. The cells' headroom at that corner, from the
-block's own operating-point deck: switch source node 0.925 to 0.946 V, source 79 to 81 mV and cascode
-116 to 137 mV out of triode (budget 50 mV each).
+cells' operating-point deck (an MSB cell with its output at 0 and at 0.25 V, the switch wells on vdd):
+switch source node 1.00 to 1.02 V, source 58 to 61 mV and cascode 55 to 74 mV out of triode (budget
+50 mV each). At that corner run A gives full scale 0.4954 V, SFDR 60.69 dBc, function 0.036 LSB and
+settling 0.78 ns, all within their locked limits.
 
 3. The start-up figure passes a bias that never starts
 ------------------------------------------------------

@@ -1,39 +1,28 @@
-Lierz power: supply power at 250 MS/s, DRRZ on, the 60.55 MHz tone, analog blocks and logic on transistors
-* The architecture, section Benches: as sfdr, 32 cycles, with the logic as the kit's transistor-level
-* cells from the synthesised netlist (build/logic/lierz_logic.spice, written by benches/logic_netlist.py);
-* mean power of every IP supply: the DAC's rail (vsup) and the logic's (vlog), both at the corner's vdd.
-* The case player (co-simulated, case tests/cases/sfdr.txt) drives d, mode and rst_n through kit buffers
-* on the bench's own rail (vdrv), which is not counted. Cycle n's clock pin edge rises at 2.0037 + 4n ns; the
-* tone's first data phase is cycle 5; power is averaged over cycles 6 to 37 (32 cycles), from the 50%
-* rising crossing of cycle 6 (26.0537 ns) to that of cycle 38 (154.0537 ns).
-.include ../spice/lierz_dac.spice
+Lierz power, the logic's part: the synthesised netlist as the kit's transistor-level cells
+* One of the power bench's two runs (benches/power.py sums them). The logic on its rail vddl: a kit clkbuf_8 as
+* its clock root (as in the co-simulated benches), the synthesised netlist as the kit's cells
+* (build/logic/lierz_logic.spice, written by benches/logic_netlist.py), a kit buf_2 on each output as its
+* output driver. Its clock ckl comes from the DAC's own clock buffer (lierz_clkbuf) on the bench's rail vdrv,
+* which the DAC's run counts; ck and ckb carry the 35 latches' clock gates and the clock tree (600 fF each).
+* Each output drives the top level's 6 fF of wire and its latch's data input (about 10 fF: an inverter and a
+* multiplexer pair, 6.75 um of 0.15 um gate): 16 fF. The case player (co-simulated, tests/cases/sfdr.txt)
+* drives d, mode and rst_n through kit buffers on vdrv. Same case, cycles and window as the DAC's run.
+.include $ROOT/build/logic/lierz_logic.spice
 .include logic.inc
-.include ../build/logic/lierz_logic.spice
 
-vsup vdd 0 {vdd}
 vlog vddl 0 {vdd}
 vdrv vdrv 0 {vdd}
 vgnd vss 0 0
 
-* Reference: 1.0 V from the bench through 1 kohm, decoupled at the pin by 10 pF.
-vref vref_s 0 {vref}
-rref vref_s vref 1k
-cref vref 0 10p
-
-* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off the step grid:
-* a source corner on a round time can stop ngspice with "Timestep too small").
+* Clock: 250 MHz square wave from a 50 ohm source, 100 ps edges (0 to 100%), first rise at 2.0037 ns (off
+* the step grid: a source corner on a round time can stop ngspice with "Timestep too small").
 vclk clk_s 0 pulse(0 {vdd} 2.0037n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 
-xdac vdd vss vref clk
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34
-+ ckl outp outn lierz_dac
-coutp outp 0 2p
-coutn outn 0 2p
+xclk vdrv vss clk ck ckb ckl lierz_clkbuf
+cck ck vss 600f
+cckb ckb vss 600f
 
-* The logic on its own rail: a kit clkbuf_8 as its clock root (as in the co-simulated benches), the
-* synthesised netlist as transistors, and a kit buf_2 on each output as its output driver.
 xroot ckl vss vss vddl vddl clkr sky130_fd_sc_hd__clkbuf_8
 xlogic vddl vss clkr rst_n mode d0 d1 d2 d3 d4 d5 d6 d7
 + bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 bq16 bq17 bq18 bq19 bq20 bq21 bq22 bq23 bq24 bq25 bq26 bq27 bq28 bq29 bq30 bq31 bq32 bq33 bq34
@@ -109,24 +98,87 @@ xor31 rq31 vss vss vddl vddl r31 sky130_fd_sc_hd__buf_2
 xor32 rq32 vss vss vddl vddl r32 sky130_fd_sc_hd__buf_2
 xor33 rq33 vss vss vddl vddl r33 sky130_fd_sc_hd__buf_2
 xor34 rq34 vss vss vddl vddl r34 sky130_fd_sc_hd__buf_2
+cb0 b0 vss 16f
+cb1 b1 vss 16f
+cb2 b2 vss 16f
+cb3 b3 vss 16f
+cb4 b4 vss 16f
+cb5 b5 vss 16f
+cb6 b6 vss 16f
+cb7 b7 vss 16f
+cb8 b8 vss 16f
+cb9 b9 vss 16f
+cb10 b10 vss 16f
+cb11 b11 vss 16f
+cb12 b12 vss 16f
+cb13 b13 vss 16f
+cb14 b14 vss 16f
+cb15 b15 vss 16f
+cb16 b16 vss 16f
+cb17 b17 vss 16f
+cb18 b18 vss 16f
+cb19 b19 vss 16f
+cb20 b20 vss 16f
+cb21 b21 vss 16f
+cb22 b22 vss 16f
+cb23 b23 vss 16f
+cb24 b24 vss 16f
+cb25 b25 vss 16f
+cb26 b26 vss 16f
+cb27 b27 vss 16f
+cb28 b28 vss 16f
+cb29 b29 vss 16f
+cb30 b30 vss 16f
+cb31 b31 vss 16f
+cb32 b32 vss 16f
+cb33 b33 vss 16f
+cb34 b34 vss 16f
+cr0 r0 vss 16f
+cr1 r1 vss 16f
+cr2 r2 vss 16f
+cr3 r3 vss 16f
+cr4 r4 vss 16f
+cr5 r5 vss 16f
+cr6 r6 vss 16f
+cr7 r7 vss 16f
+cr8 r8 vss 16f
+cr9 r9 vss 16f
+cr10 r10 vss 16f
+cr11 r11 vss 16f
+cr12 r12 vss 16f
+cr13 r13 vss 16f
+cr14 r14 vss 16f
+cr15 r15 vss 16f
+cr16 r16 vss 16f
+cr17 r17 vss 16f
+cr18 r18 vss 16f
+cr19 r19 vss 16f
+cr20 r20 vss 16f
+cr21 r21 vss 16f
+cr22 r22 vss 16f
+cr23 r23 vss 16f
+cr24 r24 vss 16f
+cr25 r25 vss 16f
+cr26 r26 vss 16f
+cr27 r27 vss 16f
+cr28 r28 vss 16f
+cr29 r29 vss 16f
+cr30 r30 vss 16f
+cr31 r31 vss 16f
+cr32 r32 vss 16f
+cr33 r33 vss 16f
+cr34 r34 vss 16f
 
-* The case player, on the bench's rail.
 xplay vdrv vss ckl d0 d1 d2 d3 d4 d5 d6 d7 mode rst_n lierz_player_sfdr
 
-.save v(vdd) v(vddl) i(vsup) i(vlog)
+.save v(vddl) i(vlog)
 .tran 50p 154.2n
 .control
 set num_threads=1
 run
-let pdac = -v(vdd) * i(vsup)
-let plog = -v(vddl) * i(vlog)
-meas tran pdac_w avg pdac from=26.0537n to=154.0537n
-meas tran plog_w avg plog from=26.0537n to=154.0537n
-let p_mw = 1000 * (pdac_w + plog_w)
-let pdac_mw = 1000 * pdac_w
-let plog_mw = 1000 * plog_w
-echo "p_mw = $&p_mw"
-echo "p_dac_mw = $&pdac_mw"
-echo "p_logic_mw = $&plog_mw"
+let plogic = -v(vddl) * i(vlog)
+meas tran plogic_w avg plogic from=26.0537n to=154.0537n
+let p_logic_mw = 1000 * plogic_w
+echo "p_logic_mw = $&p_logic_mw"
 .endc
 .end

@@ -33,7 +33,63 @@ SystemVerilog, synthesised onto sky130_fd_sc_hd and co-simulated with the transi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire
+loads; nothing is drawn or extracted yet), simulated by ngspice through `signoff`. Run A is
+`signoff run signoff/lierz.toml` on a clean clone of this landing's circuits (2026-12-22), run B is
+`signoff sim signoff/lierz.toml power --corner tt` with the power bench as it stands (run A's power
+deck, one run of the DAC and the logic together, hit its time-out; alone it gave 22.12 mW). Corners: tt (1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high); ss_cold
+(ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); and the project's ss_cold_rlow (ss, 1.71 V, 0 C,
+low). "Worst" is the worst corner's figure; the range spans every corner the row runs at.
+
+| row | limit | worst | corner | range over corners | source | run | state |
+|---|---|---|---|---|---|---|---|
+| SFDR, 60.55 MHz, DRRZ, whole circuit and logic | >= 48 dBc | 60.57 dBc | ss_hot | 60.57 to 60.85 | schematic | A | met |
+| MSB cell output impedance at 60.55 MHz, mid-swing | >= 100 kohm | 233 kohm | ss_hot | (ss_hot only) | schematic | A | met (the row asks for the extracted array: pending) |
+| INL, untrimmed, mismatch samples | <= 0.5 LSB | | | | model | | not built (pending: model) |
+| DNL, untrimmed, mismatch samples | <= 0.3 LSB | | | | model | | not built (pending: model) |
+| differential full scale | 0.45 to 0.55 V | 0.4954 V | ss_cold_rlow | 0.4954 to 0.4982 | schematic | A | met |
+| full MSB step settles to 0.5 LSB, from the clock pin | <= 1.2 ns | 0.929 ns | ss_hot | 0.641 to 0.929 | schematic | A | met |
+| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.15 mW (DAC 20.85, logic 1.30) | tt | (tt only) | schematic | B | met |
+| model SFDR against the transistors | <= 3 dB | | tt | | model | | not built (pending: model) |
+| model SFDR (stretch) | >= 54 dBc | | | | model | | not built (pending: model) |
+| DRRZ over NRZ, model (stretch) | >= 6 dB | | | | model | | not built (pending: model) |
+| function at tt: every half period within the ideal line, DRRZ and NRZ, both window ends | <= 0.5 LSB | 0.017 LSB | tt | | schematic | A | met |
+| function at every corner | <= 0.5 LSB | 0.036 LSB | ss_cold_rlow | 0.014 to 0.036 | schematic | A | met |
+| phase margin of the bias loop | >= 60 deg | 71.3 deg | ss_cold | 71.3 to 75.3 | schematic | A | met |
+| start-up, 1 us and 100 us ramps from 0 V | <= 2 us | 0.32 us | ss_hot | 0 to 0.32 | schematic | A | met |
+| logic bench: mismatches against the reference model | 0 | 0 | | | RTL and synthesised netlist, Icarus | A | met |
+| logic: unknown output bits after reset | 0 | 0 | | | RTL and synthesised netlist, Icarus | A | met |
+| flow: routing and antenna violations | 0 | | | | | | not built (pending: flow) |
+| flow: worst slack, slow and fast, 5% derate | >= 0 ns | | | | | | not built (pending: flow) |
+| project: switch source node excursion, MSB step (R2) | <= 50 mV | 82.8 mV | ff_cold | 36.0 to 82.8 | schematic | A | missed at tt, ss_hot, ff_cold (pending) |
+| project: least cell current through an MSB step (R2) | >= 90 % | 95.6 % | ss_hot | 95.6 to 97.3 | schematic | A | met |
+| project: ck/ckb skew at the latches | <= 10 ps | 4.74 ps | ss_hot | 2.13 to 4.74 | schematic | A | met |
+| project: ck duty cycle at a latch | 48 to 52 % | 50.13 % | ss_cold | 49.99 to 50.13 | schematic | A | met |
+
+More figures of run A (schematic), for the datasheet:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow |
+|---|---|---|---|---|---|
+| clock pin to ckl, ps (clocks) | 216 | 270 | 273 | 177 | 273 |
+| ck at the latches less ckl, least and greatest, ps (clocks) | -91 to -83 | -120 to -111 | -125 to -109 | -72 to -65 | -125 to -109 |
+| logic outputs at the latch inputs after ck, early run, ps (function) | 176 to 197 | 230 to 250 | 233 to 262 | 152 to 162 | 232 to 262 |
+| logic outputs at the latch inputs after ck, late run, ps (function) | 1295 to 1318 | 1349 to 1370 | 1354 to 1384 | 1271 to 1281 | 1353 to 1384 |
+| loop unity-gain frequency, MHz (stability) | 10.0 | 7.3 | 9.7 | 12.4 | 9.1 |
+| final unit current over vref / (2 R_set) (startup) | 0.9987 | 1.0005 | 0.9978 | 0.9982 | 0.9952 |
+| MSB cell output capacitance, fF (zout) | | 11.2 | | | |
+
+Input timing (a second review of the plan, case 5): the logic registers d at ckl's rising edge, which
+follows the clk pin's rising edge by 177 to 273 ps (clocks bench) plus the logic's own clock insertion
+delay, which only the flow will know. Until the flow constrains d against the clk pin, launch d on
+the falling edge of clk, as every bench here does: d is then stable from about 1.7 ns before to 1.7 ns
+after the clk pin's rising edge. The latency is one sample: the data phase after the second rising edge
+shows the d present at the first; after reset the first two samples are not registered.
+
+![spectrum at tt](docs/spectrum_tt.png)
+
+The spectrum above is run A's tt record (schematic), drawn by `benches/spectrum.py` as `make sfdr` does.
+The test pattern itself, the ideal codes returned to zero, allows 61.1 dBc; the circuit gives 60.6 to
+60.9 dBc at every corner, so the transistors add little to the pattern's own spurs at this point.
 
 ## Using it
 
@@ -69,8 +125,45 @@ the logic's self-checking Icarus bench. CI (`.ci/run`) installs what it uses, bu
 
 ## Bench run times
 
-CI_TIMES
+Wall time of each bench at each corner in run A, in minutes, from its logs (`benches/run_times.py`,
+which `make test` prints after every run); all runs shared the machine's 8 cores, one ngspice thread each.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow | budget |
+|---|---|---|---|---|---|---|
+| sfdr | 18.4 | 18.0 | 18.4 | 19.9 | 19.2 | 15 |
+| function | 17.3 | 16.6 | 18.1 | 18.1 | 16.9 | 5 |
+| settling | 6.7 | 7.6 | 7.4 | 7.8 | 7.4 | 5 |
+| fullscale | 2.7 | 2.5 | 2.6 | 2.6 | 2.5 | 5 |
+| clocks | 0.4 | 0.5 | 0.5 | 0.5 | 0.6 | 5 |
+| stability, startup, zout | 0.1 or less | | | | | 5 |
+| logic (no corners) | 0.0 | | | | | 5 |
+| power (tt only) | 17 alone (run B) | | | | | 5 |
+
+The whole `signoff run` took 37 minutes in run A, with the power bench cut off at 25 minutes; the power
+bench now runs in two parts (17 minutes alone), so the whole run stays near 40 minutes. Against the architecture's CI-time
+budget (30 minutes on 8 cores, sfdr 15 minutes a corner, other decks 5) this misses: sfdr by 3 to 5 minutes
+a corner, function by 12 to 13 (it runs two whole DACs, the early and the late window, side by side),
+settling by 2 to 3, power by about 12 alone, and the whole run by about 10 minutes. The project's fifth corner
+(ss_cold_rlow) adds a quarter to every row that runs at every corner. Where the time goes: ngspice needs
+about 37 s to expand the kit's device subcircuits of the whole DAC, and then about 1.1 s of one core
+for each simulated ns at tt; the power bench's 3,000 kit-cell devices of the logic alone cost almost
+8 minutes of expansion and 5 s a simulated ns.
 
 ## Status
 
-STATUS
+This is the first whole circuit, at first-cut transistor sizes, judged at every corner. What stands
+open is in `signoff/pending`, which `make test` prints; in short:
+
+- not built yet: the real-number model and its model and agreement benches (rows inl, dnl, agreement and
+  the two stretch rows), the logic's OpenROAD flow (rows flow_violations and flow_slack), the fixed-seed
+  mismatch run, the drawn and extracted array with its own configuration, the second circuit fault (one
+  that moves a model figure) and the layout fault;
+- missed: the switch source node's excursion through an MSB step, 36 to 83 mV against the design
+  review's 50 mV budget (R2); and, against the plan's budgets but no row, the static switch source node at
+  0.97 V at ss_cold (budget 0.9 V) since the switch wells moved to vdd, and the CI time above.
+
+Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): the bias generator's start
+branch tied to vss, caught by the start-up row; the thermometer decoder off by one, caught by the logic
+bench. Design failures met on the way, with causes and fixes, are in `docs/failures.md`; the design
+review's findings R1 to R8 and what shows each closed are in `docs/review.md`; the cases of a second
+review of the plan are in `doc/design_review.rst`.

@@ -117,3 +117,9 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   plan's 0.9 V budget; the cascode bias diode was widened from 2.2 to 2.3 um so that source and
   cascode each keep 50 mV or more out of triode at every corner, the project's low-resistor corner
   included (58 and 55 mV there; the cells' operating-point deck).
+- **The power bench ran past its 25-minute time-out.** One deck held the DAC and the logic as the kit's
+  cells: ngspice spent 463 s on subcircuit expansion alone, against 37 s for the DAC and 190 s for the
+  logic apart (it grows with the square of the device count), and each part's edges held the other to
+  fine time steps; the deck took 33 minutes at tt alone (22.12 mW). Fix: two runs side by side, each with
+  one part on transistors and its own counted rail (benches/power.py): 17 minutes at tt alone, 22.15 mW,
+  the DAC's part equal to 0.001 mW and the logic's within 0.03 mW of the single deck.
