@@ -34,12 +34,12 @@ SystemVerilog, synthesised onto sky130_fd_sc_hd and co-simulated with the transi
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire
-loads; nothing is drawn or extracted yet), simulated by ngspice through `signoff`. Run A is
-`signoff run signoff/lierz.toml` on a clean clone of this landing's circuits (2026-12-22), run B is
-`signoff sim signoff/lierz.toml power --corner tt` with the power bench as it stands (run A's power
-deck, one run of the DAC and the logic together, hit its time-out; alone it gave 22.12 mW). Corners: tt (1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high); ss_cold
-(ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); and the project's ss_cold_rlow (ss, 1.71 V, 0 C,
-low). "Worst" is the worst corner's figure; the range spans every corner the row runs at.
+loads; nothing is drawn or extracted yet), simulated by ngspice through `signoff`. Run A is this landing's
+CI, `.ci/run` on a clean clone with an empty HOME (`make test`, that is `signoff run signoff/lierz.toml`;
+2026-12-22; verdict SIGNOFF OPEN, every miss on the pending list). Corners: tt (1.8 V, 27 C); ss_hot (ss,
+1.71 V, 85 C, resistors and capacitors high); ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C,
+low); and the project's ss_cold_rlow (ss, 1.71 V, 0 C, low). "Worst" is the worst corner's figure; the
+range spans every corner the row runs at.
 
 | row | limit | worst | corner | range over corners | source | run | state |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ low). "Worst" is the worst corner's figure; the range spans every corner the row
 | DNL, untrimmed, mismatch samples | <= 0.3 LSB | | | | model | | not built (pending: model) |
 | differential full scale | 0.45 to 0.55 V | 0.4954 V | ss_cold_rlow | 0.4954 to 0.4982 | schematic | A | met |
 | full MSB step settles to 0.5 LSB, from the clock pin | <= 1.2 ns | 0.929 ns | ss_hot | 0.641 to 0.929 | schematic | A | met |
-| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.15 mW (DAC 20.85, logic 1.30) | tt | (tt only) | schematic | B | met |
+| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.15 mW (DAC 20.85, logic 1.30) | tt | (tt only) | schematic | A | met |
 | model SFDR against the transistors | <= 3 dB | | tt | | model | | not built (pending: model) |
 | model SFDR (stretch) | >= 54 dBc | | | | model | | not built (pending: model) |
 | DRRZ over NRZ, model (stretch) | >= 6 dB | | | | model | | not built (pending: model) |
@@ -126,28 +126,28 @@ the logic's self-checking Icarus bench. CI (`.ci/run`) installs what it uses, bu
 ## Bench run times
 
 Wall time of each bench at each corner in run A, in minutes, from its logs (`benches/run_times.py`,
-which `make test` prints after every run); all runs shared the machine's 8 cores, one ngspice thread each.
+which `make test` prints after every run); all runs shared the machine's 8 cores, one ngspice thread each
+(the power bench two).
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow | budget |
 |---|---|---|---|---|---|---|
-| sfdr | 18.4 | 18.0 | 18.4 | 19.9 | 19.2 | 15 |
-| function | 17.3 | 16.6 | 18.1 | 18.1 | 16.9 | 5 |
-| settling | 6.7 | 7.6 | 7.4 | 7.8 | 7.4 | 5 |
-| fullscale | 2.7 | 2.5 | 2.6 | 2.6 | 2.5 | 5 |
-| clocks | 0.4 | 0.5 | 0.5 | 0.5 | 0.6 | 5 |
+| sfdr | 18.3 | 17.6 | 17.7 | 18.5 | 18.5 | 15 |
+| function | 14.0 | 14.0 | 14.4 | 14.0 | 14.1 | 5 |
+| settling | 6.7 | 6.9 | 7.1 | 7.5 | 7.3 | 5 |
+| power (tt only) | 17.3 | | | | | 5 |
+| fullscale | 2.7 | 2.5 | 2.6 | 2.8 | 2.6 | 5 |
+| clocks | 0.4 | 0.3 | 0.4 | 0.4 | 0.4 | 5 |
 | stability, startup, zout | 0.1 or less | | | | | 5 |
 | logic (no corners) | 0.0 | | | | | 5 |
-| power (tt only) | 17 alone (run B) | | | | | 5 |
 
-The whole `signoff run` took 37 minutes in run A, with the power bench cut off at 25 minutes; the power
-bench now runs in two parts (17 minutes alone), so the whole run stays near 40 minutes. Against the architecture's CI-time
-budget (30 minutes on 8 cores, sfdr 15 minutes a corner, other decks 5) this misses: sfdr by 3 to 5 minutes
-a corner, function by 12 to 13 (it runs two whole DACs, the early and the late window, side by side),
-settling by 2 to 3, power by about 12 alone, and the whole run by about 10 minutes. The project's fifth corner
+The whole `signoff run` took 32 minutes in run A (the build before it a few seconds). Against the
+architecture's CI-time budget (30 minutes on 8 cores, sfdr 15 minutes a corner, other decks 5) this misses:
+the whole run by 2 minutes, sfdr by 3 to 4 minutes a corner, function by 9 (it runs two whole DACs, the
+early and the late window, side by side), settling by 2 to 3 and power by 12. The project's fifth corner
 (ss_cold_rlow) adds a quarter to every row that runs at every corner. Where the time goes: ngspice needs
-about 37 s to expand the kit's device subcircuits of the whole DAC, and then about 1.1 s of one core
-for each simulated ns at tt; the power bench's 3,000 kit-cell devices of the logic alone cost almost
-8 minutes of expansion and 5 s a simulated ns.
+about 37 s to expand the kit's device subcircuits of the whole DAC, and then about 1.1 s of one core for
+each simulated ns at tt; the logic's 3,000 kit-cell devices in the power bench cost over 3 minutes of
+expansion and most of its 17 minutes.
 
 ## Status
 
@@ -159,7 +159,7 @@ open is in `signoff/pending`, which `make test` prints; in short:
   mismatch run, the drawn and extracted array with its own configuration, the second circuit fault (one
   that moves a model figure) and the layout fault;
 - missed: the switch source node's excursion through an MSB step, 36 to 83 mV against the design
-  review's 50 mV budget (R2); and, against the plan's budgets but no row, the static switch source node at
+  review's 50 mV budget (R2), met at ss_cold and ss_cold_rlow only; and, against the plan's budgets but no row, the static switch source node at
   0.97 V at ss_cold (budget 0.9 V) since the switch wells moved to vdd, and the CI time above.
 
 Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): the bias generator's start

@@ -13,5 +13,5 @@ results), run on a clean clone.
 | R4. The settling search had no end; a short hold hid slow bias tails | settling bench: codes 0, 248, 0 held 25 cycles each, the held level from the last data half of each hold, the search from the clock pin's rising edge to the next falling edge (2.0 if never settled) | Closed: t_settle_ns 0.64 to 0.93 ns over the corners (README results) |
 | R5. Equation (1) of the reference read as a power ratio | the zout budget of 200 kohm at ss_hot (limit 100) and the zout bench | Budget met on the schematic (zout bench, ss_hot). HD3 from R_o and C_o belongs to the model (pending: model) |
 | R6. The settling budget closed only at typical | lierz_load carries its estimated poly capacitance (382 fF per output); four stages from the clock pin to the switch (pin stage, ck/ckb split, latch, crossing-point driver); settling bench at ss_hot | Closed at ss_hot on the schematic (settling bench); the clock pin to switch gate delay is 0.39 to 0.50 ns at ss_hot (the latch's switching deck) |
-| R7. Nothing budgeted CI time | each bench's run time at each corner, read from the CI run's logs, in the README | Recorded; the run misses the 30-minute aim (README, section Bench run times) |
+| R7. Nothing budgeted CI time | each bench's run time at each corner, read from the CI run's logs, in the README | Recorded: 32 minutes for the whole run, sfdr 18 to 19 minutes a corner, function 14, power 17 (README, section Bench run times) |
 | R8. The start-up figure asked for full accuracy below the minimum supply | startup bench: time from the supply reaching its final value, ramps of 1 us and 100 us; and (second review, case 3) the final unit current must lie within 5% of vref / (2 R_set) measured on a replica string, else 99 us | Closed at every corner; the planted fault that keeps the bias from starting fails the row |
