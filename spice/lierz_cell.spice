@@ -26,8 +26,9 @@
 *                          the cell's devices: with the well on S (a first cut) the gate-to-well
 *                          capacitance coupled each full-swing gate edge into S as well, S moved
 *                          0.19 to 0.27 V at an MSB edge, and its recovery left a 115 ps tail that
-*                          took settling to 1.24 ns at ss_hot; with the well on vdd S moves 73 to
-*                          81 mV and settling takes 0.93 ns there. The price is body effect: the
+*                          took settling to 1.24 ns at ss_hot; with the well on vdd S moves 36 to
+*                          83 mV over the corners (the plan's budget is 50 mV, still open) and
+*                          settling takes 0.93 ns at ss_hot. The price is body effect: the
 *                          static V_S is 0.97 V at ss, 1.71 V, 0 C (0.9 V in the plan's budget; the
 *                          source and cascode still keep 87 and 152 mV), 1.02 V at the project's
 *                          low-resistor corner (58 and 55 mV).

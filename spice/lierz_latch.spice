@@ -29,8 +29,9 @@
 *   The edges are deliberately moderate (10-90: about 125 ps at typical, 100 to 175 ps over the
 *   corners): the switch couples its gate into the switch source node through its channel;
 *   faster edges move that node further for no gain in settling, which the clock pin to switch
-*   delay (0.55 ns at ss_hot) bounds. With the switch wells on vdd that node moves 73 to 81 mV at
-*   an MSB edge (settling bench; the architecture budgets 50 mV): see the design's failure notes.
+*   delay (0.55 ns at ss_hot) bounds. With the switch wells on vdd that node moves 36 to 83 mV at
+*   an MSB edge over the corners (settling bench; the architecture budgets 50 mV): see the design's
+*   failure notes.
 * No node is left to a race at the operating point: x and y are static functions of ck, b and r,
 * and with x /= y the NOR pair has one solution, so every latch starts from a defined state.
 *
