@@ -96,7 +96,7 @@ logic-bench: $(CASES:%=$(LOGIC)/tb_rtl_%.vvp) $(CASES:%=$(LOGIC)/tb_gate_%.vvp) 
 #   make test     the project's tests: signoff run on every configuration in signoff/, then the list
 #                 of what is still open (signoff/pending); fails when sign-off fails
 #   make sfdr     the main job: the 60.55 MHz tone at typical through the whole circuit, printing
-#                 SFDR and drawing its spectrum into docs/spectrum_tt.png
+#                 SFDR and drawing its spectrum into doc/spectrum_tt.png
 # ---------------------------------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SFDR_RUN := build/signoff/lierz.sim.sfdr/spec/sfdr/tt
@@ -112,5 +112,5 @@ test: all
 
 sfdr: all
 	signoff sim signoff/lierz.toml sfdr --corner tt
-	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66.0037e-9 --png docs/spectrum_tt.png \
+	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66.0037e-9 --png doc/spectrum_tt.png \
 	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (schematic)"

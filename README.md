@@ -85,7 +85,7 @@ the falling edge of clk, as every bench here does: d is then stable from about 1
 after the clk pin's rising edge. The latency is one sample: the data phase after the second rising edge
 shows the d present at the first; after reset the first two samples are not registered.
 
-![spectrum at tt](docs/spectrum_tt.png)
+![spectrum at tt](doc/spectrum_tt.png)
 
 The spectrum above is run A's tt record (schematic), drawn by `benches/spectrum.py` as `make sfdr` does.
 The test pattern itself, the ideal codes returned to zero, allows 61.1 dBc; the circuit gives 60.6 to
@@ -102,7 +102,7 @@ with its reason, and `SIGNOFF FAIL` means that something failed that is not on t
 Two commands do everything on a fresh clone:
 
     make sfdr     # the main job: the 60.55 MHz tone at typical through the whole circuit and its logic;
-                  # prints SFDR and draws the spectrum into docs/spectrum_tt.png (about 12 minutes)
+                  # prints SFDR and draws the spectrum into doc/spectrum_tt.png (about 12 minutes)
     make test     # the tests: builds the logic, runs `signoff run` on every configuration in signoff/,
                   # then prints signoff/pending; fails when sign-off fails
 
