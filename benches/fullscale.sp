@@ -44,5 +44,6 @@ meas tran v255 avg vd from=55.7537n to=56.0537n
 meas tran v0 avg vd from=87.7537n to=88.0537n
 let vfs = v255 - v0
 echo "vfs_vpp = $&vfs"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

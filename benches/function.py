@@ -1,20 +1,28 @@
 #!/usr/bin/env python3
-"""Post of the function bench: largest error of any settled half period against the ideal line.
+"""The function bench: largest error of any settled half period against the ideal line, with the logic's
+outputs at the early and at the late end of the interface window.
 
-Reads function.dat (benches/function.sp): the differential outputs of the DAC run at the early (e) and at
-the late (l) end of the interface window, and for cells 0, 15 and 33 of each DAC the latch's ck, b and r.
+signoff runs this command at each corner with SIGNOFF_HEADER and SIGNOFF_NETLIST (the DAC's blocks), in
+SIGNOFF_DIR. It writes benches/function.sp twice into that folder, once for each end of the window, runs
+both side by side (one ngspice thread each; ngspice holds one co-simulated Icarus program a process, and
+two DACs in one deck cost more than two runs of one), and judges both.
+
+Each run writes function.dat: the differential output, and for cells 0, 15 and 33 the latch's ck, b and r.
 Expected codes come sample by sample from the logic's reference model (benches/lierz_ref.py) on the same
-case, mode change included: a data phase at its code; a zero phase at code 127 in DRRZ and at the
-sample's own code in NRZ. Each half period's level is the mean over its last 0.3 ns. The ideal line runs
-through the mean levels of the data phases at codes 0 and 255 of the same run; errors are in LSB of that
-line. Every half period from the first after reset to the end of the case is judged, in both runs.
+case, mode change included: a data phase at its code; a zero phase at code 127 in DRRZ and at the sample's
+own code in NRZ. Each half period's level is the mean over its last 0.3 ns. The ideal line runs through
+the mean levels of the data phases at codes 0 and 255 of the same run; errors are in LSB of that line.
+Every half period from the first after reset to the end of the case is judged, in both runs.
 
-Prints max_error_lsb (worst of both runs), the two runs' own worst, and the interface window that the
-logic's outputs actually met at the latch inputs (b after its latch's falling ck, r after its rising ck):
+Prints max_error_lsb (worst of both runs), each run's own worst, and the interface window that the logic's
+outputs actually met at the latch inputs (b after its latch's falling ck, r after its rising ck):
 win_early_min_ps, win_early_max_ps, win_late_min_ps, win_late_max_ps.
 """
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -22,9 +30,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lierz_ref  # noqa: E402
 import wave  # noqa: E402
 
-CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "function.txt")
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CASE = ROOT / "tests/cases/function.txt"
 CELLS = (0, 15, 33)
-RUNS = ("e", "l")
+# window_delay at tt puts b and r at the latch inputs about 150 ps (early) and 1.3 ns (late) after their ck edge
+RUNS = {"early": "1p", "late": "1.12n"}
 
 
 def judge(t, v, cycles):
@@ -56,35 +67,80 @@ def window(t, ck, sig, launch_rising):
     return out
 
 
+def write_runs(folder):
+    """Each run's folder and deck, with the co-simulation programs linked in under their own names
+    (ngspice lower-cases paths in a .model line)."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        wave.fail("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: signoff runs this bench")
+    if not KIT_CELLS.is_file():
+        wave.fail(f"{KIT_CELLS} is missing")
+    include = (ROOT / "benches/logic.inc").read_text()
+    programs = sorted(set(re.findall(r"\$ROOT/build/logic/(\S+?\.vvp)", include)))
+    text = (ROOT / "benches/function.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    if len(re.findall(r"(?m)^\.param window_delay=\S+$", body)) != 1:
+        wave.fail("benches/function.sp should set window_delay on one line '.param window_delay=...'")
+    for name, tdl in RUNS.items():
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        for program in programs:
+            target, link = ROOT / "build/logic" / program, run / program
+            if not target.is_file():
+                wave.fail(f"{target} is missing: run make first")
+            if not link.exists():
+                link.symlink_to(target)
+        (run / "logic.inc").write_text(include.replace("$ROOT/build/logic/", ""))
+        deck = re.sub(r"(?m)^\.param window_delay=\S+$", f".param window_delay={tdl}", body)
+        (run / "function.sp").write_text("\n".join([title, f".include {header}", f".include {netlist}",
+                                                     f".include {KIT_CELLS}", deck]))
+
+
+def simulate(folder):
+    runs = {}
+    for name in RUNS:
+        log = open(folder / name / "function.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", "function.sp"], cwd=folder / name, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    for name, (process, log) in runs.items():
+        process.wait()
+        log.close()
+        text = (folder / name / "function.log").read_text(errors="replace")
+        bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted", line)]
+        print(f"-- {name} run: ngspice exit {process.returncode}, log {name}/function.log")
+        if process.returncode or bad:
+            wave.fail(f"the {name} run failed: {bad[0] if bad else 'exit ' + str(process.returncode)}")
+
+
 def main():
-    columns = [f"v{r}" for r in RUNS]
-    for r in RUNS:
-        columns += [f"{kind}{r}{j}" for j in CELLS for kind in ("ck", "b", "r")]
-    t, w = wave.read("function.dat", columns)
-    expected = lierz_ref.expect_case(CASE)
+    folder = Path(wave.run_dir()).resolve()
+    write_runs(folder)
+    simulate(folder)
+    expected = lierz_ref.expect_case(str(CASE))
     first = next(c.n for c in expected if not c.reset)
-    last = int((t[-1] - wave.T_FIRST) // wave.T) - 1
-    cycles = [c for c in expected if first <= c.n <= last]
-    if len(cycles) < 40:
-        wave.fail(f"only {len(cycles)} cycles after reset lie in the run; the case wants 40 or more")
     worst = {}
-    for r in RUNS:
-        (err, n, ph, code, level), lsb = judge(t, w[f"v{r}"], cycles)
-        worst[r] = err
-        print(f"run {r}: worst {err:.3f} LSB at cycle {n} {ph} phase, code {code}, level {1e3 * level:.3f} mV; "
+    for name in RUNS:
+        columns = ["v"] + [f"{kind}{j}" for j in CELLS for kind in ("ck", "b", "r")]
+        t, w = wave.read(f"{name}/function.dat", columns)
+        last = int((t[-1] - wave.T_FIRST) // wave.T) - 1
+        cycles = [c for c in expected if first <= c.n <= last]
+        if len(cycles) < 40:
+            wave.fail(f"only {len(cycles)} cycles after reset lie in the {name} run; the case wants 40 or more")
+        (err, n, ph, code, level), lsb = judge(t, w["v"], cycles)
+        worst[name] = err
+        print(f"{name} run: worst {err:.3f} LSB at cycle {n} {ph} phase, code {code}, level {1e3 * level:.3f} mV; "
               f"LSB {1e3 * lsb:.4f} mV; {2 * len(cycles)} half periods judged")
-    print(f"max_error_lsb = {max(worst.values()):.4f}")
-    print(f"error_early_lsb = {worst['e']:.4f}")
-    print(f"error_late_lsb = {worst['l']:.4f}")
-    for r, name in (("e", "early"), ("l", "late")):
         delays = []
         for j in CELLS:
-            delays += window(t, w[f"ck{r}{j}"], w[f"b{r}{j}"], launch_rising=False)
-            delays += window(t, w[f"ck{r}{j}"], w[f"r{r}{j}"], launch_rising=True)
+            delays += window(t, w[f"ck{j}"], w[f"b{j}"], launch_rising=False)
+            delays += window(t, w[f"ck{j}"], w[f"r{j}"], launch_rising=True)
         if not delays:
             wave.fail(f"no change of b or r was seen in the {name} run")
         print(f"win_{name}_min_ps = {1e12 * min(delays):.1f}")
         print(f"win_{name}_max_ps = {1e12 * max(delays):.1f}")
+    print(f"error_early_lsb = {worst['early']:.4f}")
+    print(f"error_late_lsb = {worst['late']:.4f}")
+    print(f"max_error_lsb = {max(worst.values()):.4f}")
     return 0
 
 

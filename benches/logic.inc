@@ -28,8 +28,6 @@
 *
 * Subcircuits (all outputs are analog, swinging vss to vdd, driven by kit buf_2 cells):
 *   lierz_logic_CASE  vdd vss ckl b0..b34 r0..r34 params: tdl      the logic for one DAC
-*   lierz_logic2_CASE vdd vss ckl eb0..eb34 er0..er34 lb0..lb34 lr0..lr34 params: tdle tdll
-*                     one logic whose outputs pass two delays: the early and the late DAC side by side
 *   lierz_player_sfdr vdrv vss ckl d0..d7 mode rst_n
 *                     the player alone, driving the transistor-level logic (build/logic/lierz_logic.spice)
 *                     through kit buf_2 drivers on vdrv, the bench's own supply
@@ -283,125 +281,6 @@ xout vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y
 + b29 b30 b31 b32 b33 b34 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20
 + r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34 lierz_logic_out tdl={tdl}
 .ends lierz_logic_sfdr
-
-* ---- lierz_logic2_CASE: one logic, two DACs: outputs at the early (tdle) and the late (tdll) delay ---
-* ngspice runs one Icarus program a deck, so the early and the late logic of the function bench are one
-* co-simulated logic whose outputs pass two delays. ckl comes from either DAC (they are alike).
-.subckt lierz_logic2_function vdd vss ckl eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12
-+ eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22 eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31
-+ eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8 er9 er10 er11 er12 er13 er14 er15 er16 er17
-+ er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28 er29 er30 er31 er32 er33 er34 lb0 lb1 lb2
-+ lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23
-+ lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8 lr9
-+ lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 params: tdle=0.2n tdll=1.3n
-.model lierz_cosim2_function d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lierz_cosim_function.vvp"] delay=10p
-xclk vdd vss ckl ckd lierz_logic_clk
-alogic [ckd] [ y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 ] lierz_cosim2_function
-xoute vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 eb0 eb1
-+ eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22
-+ eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31 eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8
-+ er9 er10 er11 er12 er13 er14 er15 er16 er17 er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28
-+ er29 er30 er31 er32 er33 er34 lierz_logic_out tdl={tdle}
-xoutl vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 lb0 lb1
-+ lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22
-+ lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8
-+ lr9 lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 lierz_logic_out tdl={tdll}
-.ends lierz_logic2_function
-
-.subckt lierz_logic2_fullscale vdd vss ckl eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12
-+ eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22 eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31
-+ eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8 er9 er10 er11 er12 er13 er14 er15 er16 er17
-+ er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28 er29 er30 er31 er32 er33 er34 lb0 lb1 lb2
-+ lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23
-+ lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8 lr9
-+ lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 params: tdle=0.2n tdll=1.3n
-.model lierz_cosim2_fullscale d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lierz_cosim_fullscale.vvp"] delay=10p
-xclk vdd vss ckl ckd lierz_logic_clk
-alogic [ckd] [ y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 ] lierz_cosim2_fullscale
-xoute vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 eb0 eb1
-+ eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22
-+ eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31 eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8
-+ er9 er10 er11 er12 er13 er14 er15 er16 er17 er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28
-+ er29 er30 er31 er32 er33 er34 lierz_logic_out tdl={tdle}
-xoutl vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 lb0 lb1
-+ lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22
-+ lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8
-+ lr9 lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 lierz_logic_out tdl={tdll}
-.ends lierz_logic2_fullscale
-
-.subckt lierz_logic2_settling vdd vss ckl eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12
-+ eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22 eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31
-+ eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8 er9 er10 er11 er12 er13 er14 er15 er16 er17
-+ er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28 er29 er30 er31 er32 er33 er34 lb0 lb1 lb2
-+ lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23
-+ lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8 lr9
-+ lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 params: tdle=0.2n tdll=1.3n
-.model lierz_cosim2_settling d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lierz_cosim_settling.vvp"] delay=10p
-xclk vdd vss ckl ckd lierz_logic_clk
-alogic [ckd] [ y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 ] lierz_cosim2_settling
-xoute vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 eb0 eb1
-+ eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22
-+ eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31 eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8
-+ er9 er10 er11 er12 er13 er14 er15 er16 er17 er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28
-+ er29 er30 er31 er32 er33 er34 lierz_logic_out tdl={tdle}
-xoutl vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 lb0 lb1
-+ lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22
-+ lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8
-+ lr9 lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 lierz_logic_out tdl={tdll}
-.ends lierz_logic2_settling
-
-.subckt lierz_logic2_sfdr vdd vss ckl eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13
-+ eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22 eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31 eb32
-+ eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8 er9 er10 er11 er12 er13 er14 er15 er16 er17 er18
-+ er19 er20 er21 er22 er23 er24 er25 er26 er27 er28 er29 er30 er31 er32 er33 er34 lb0 lb1 lb2 lb3
-+ lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24
-+ lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8 lr9 lr10
-+ lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28 lr29
-+ lr30 lr31 lr32 lr33 lr34 params: tdle=0.2n tdll=1.3n
-.model lierz_cosim2_sfdr d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lierz_cosim_sfdr.vvp"] delay=10p
-xclk vdd vss ckl ckd lierz_logic_clk
-alogic [ckd] [ y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 ] lierz_cosim2_sfdr
-xoute vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 eb0 eb1
-+ eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15 eb16 eb17 eb18 eb19 eb20 eb21 eb22
-+ eb23 eb24 eb25 eb26 eb27 eb28 eb29 eb30 eb31 eb32 eb33 eb34 er0 er1 er2 er3 er4 er5 er6 er7 er8
-+ er9 er10 er11 er12 er13 er14 er15 er16 er17 er18 er19 er20 er21 er22 er23 er24 er25 er26 er27 er28
-+ er29 er30 er31 er32 er33 er34 lierz_logic_out tdl={tdle}
-xoutl vdd vss y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 y17 y18 y19 y20 y21 y22 y23
-+ y24 y25 y26 y27 y28 y29 y30 y31 y32 y33 y34 y35 y36 y37 y38 y39 y40 y41 y42 y43 y44 y45 y46 y47
-+ y48 y49 y50 y51 y52 y53 y54 y55 y56 y57 y58 y59 y60 y61 y62 y63 y64 y65 y66 y67 y68 y69 lb0 lb1
-+ lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22
-+ lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 lb32 lb33 lb34 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lr7 lr8
-+ lr9 lr10 lr11 lr12 lr13 lr14 lr15 lr16 lr17 lr18 lr19 lr20 lr21 lr22 lr23 lr24 lr25 lr26 lr27 lr28
-+ lr29 lr30 lr31 lr32 lr33 lr34 lierz_logic_out tdl={tdll}
-.ends lierz_logic2_sfdr
 
 * ---- lierz_player_CASE: the case player alone, for the logic as transistors (power bench) ---------
 * Drives d0..d7, mode and rst_n of build/logic/lierz_logic.spice through kit buf_2 drivers supplied from

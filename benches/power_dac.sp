@@ -43,5 +43,6 @@ let pdac = -v(vdd) * i(vsup)
 meas tran pdac_w avg pdac from=26.0537n to=154.0537n
 let p_dac_mw = 1000 * pdac_w
 echo "p_dac_mw = $&p_dac_mw"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

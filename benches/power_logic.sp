@@ -180,5 +180,6 @@ let plogic = -v(vddl) * i(vlog)
 meas tran plogic_w avg plogic from=26.0537n to=154.0537n
 let p_logic_mw = 1000 * plogic_w
 echo "p_logic_mw = $&p_logic_mw"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -1,34 +1,63 @@
 #!/usr/bin/env python3
 """Run time of each bench at each corner, from the logs of the last `signoff run`.
 
-For every run folder build/signoff/NAME/spec/BENCH/CORNER/ it takes the time from the deck that signoff
-wrote (run.sp) to the last log written there (run.log, post.log or command.log), in minutes. The runs
-share the machine's cores, so a time is wall time under that load, not the time of a run alone.
-Usage: python3 benches/run_times.py [build/signoff/lierz]
+CPU time: the lines `ngspice cpu time: X s` that each deck writes at its end (benches/cpu_time.py), added
+up over every log of a run folder (a command bench runs several decks). A run folder without such a line
+counts its wall time instead and is marked with *: for a single-threaded run on an idle core the two
+agree, under load the wall time is the larger. Wall time: from the deck or command that signoff wrote to
+the last log written there.
+Usage: python3 benches/run_times.py build/signoff/CONFIG [...]
 """
 import os
+import re
 import sys
 from pathlib import Path
 
+CPU_LINE = re.compile(r"^ngspice cpu time: ([\d.]+) s$", re.M)
+
+
+def folder_times(folder):
+    """(cpu minutes, wall minutes, cpu measured) of one run folder, or None if it holds no run."""
+    start = [folder / name for name in ("run.sp", "command.log.cmd", "run.log.cmd") if (folder / name).exists()]
+    logs = sorted(folder.rglob("*.log"))
+    if not start or not logs:
+        return None
+    wall = (max(os.path.getmtime(p) for p in logs) - min(os.path.getmtime(p) for p in start)) / 60
+    seconds = [float(value) for log in logs for value in CPU_LINE.findall(log.read_text(errors="replace"))]
+    return (sum(seconds) / 60, wall, True) if seconds else (wall, wall, False)
+
 
 def main(argv):
-    root = Path(argv[0] if argv else "build/signoff/lierz") / "spec"
-    if not root.is_dir():
-        sys.exit(f"run_times.py: {root} is missing: run signoff first")
-    table, corners = {}, []
-    for folder in sorted(p for p in root.glob("*/*") if p.is_dir()):
-        bench, corner = folder.parent.name, folder.name
-        start = [folder / name for name in ("run.sp", "command.log.cmd", "run.log.cmd") if (folder / name).exists()]
-        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
-        if not start or not logs:
-            continue
-        minutes = (max(os.path.getmtime(p) for p in logs) - min(os.path.getmtime(p) for p in start)) / 60
-        table.setdefault(bench, {})[corner] = minutes
-        corners += [corner] if corner not in corners else []
-    print("| bench | " + " | ".join(corners) + " |")
-    print("|---|" + "---|" * len(corners))
-    for bench, row in table.items():
-        print(f"| {bench} | " + " | ".join(f"{row[c]:.1f}" if c in row else "" for c in corners) + " |")
+    if not argv:
+        sys.exit("usage: run_times.py build/signoff/CONFIG [...]")
+    total_cpu, longest, rows = 0.0, 0.0, []
+    for config in argv:
+        root = Path(config) / "spec"
+        if not root.is_dir():
+            sys.exit(f"run_times.py: {root} is missing: run signoff first")
+        table, corners = {}, []
+        for folder in sorted(p for p in root.glob("*/*") if p.is_dir()):
+            times = folder_times(folder)
+            if times is None:
+                continue
+            bench, corner = folder.parent.name, folder.name
+            corner = re.sub(r"_sample_\d+$", "_samples", corner)
+            cpu, wall, measured = times
+            old = table.setdefault(bench, {}).get(corner, (0.0, 0.0, True))
+            table[bench][corner] = (old[0] + cpu, max(old[1], wall), old[2] and measured)
+            corners += [corner] if corner not in corners else []
+            total_cpu += cpu
+            longest = max(longest, wall)
+        rows.append((Path(config).name, table, corners))
+    for name, table, corners in rows:
+        print(f"{name}: CPU minutes (wall minutes) of each run; * marks wall time standing in for CPU time")
+        print("| bench | " + " | ".join(corners) + " | all corners |")
+        print("|---|" + "---|" * (len(corners) + 1))
+        for bench, row in table.items():
+            cells = [f"{row[c][0]:.1f}{'' if row[c][2] else '*'} ({row[c][1]:.1f})" if c in row else "" for c in corners]
+            print(f"| {bench} | " + " | ".join(cells) + f" | {sum(v[0] for v in row.values()):.1f} |")
+    print(f"CPU time of the runs, added up: {total_cpu:.0f} core-minutes (budget 200)")
+    print(f"longest single run: {longest:.1f} minutes of wall time")
 
 
 if __name__ == "__main__":

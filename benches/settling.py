@@ -1,18 +1,27 @@
 #!/usr/bin/env python3
-"""Post of the settling bench (benches/settling.sp): settling time, switch source excursion, cell current.
+"""Post of the settling bench (benches/settling.sp): settling time, switch source excursion, the charge
+a cell fails to deliver through a hand-over, and the bias lines' movement.
 
-Reads settling.dat: the differential output, the switch source nodes of MSB cells 0, 15 and 30, and
-those cells' currents (the drain current of each cell's cascode; its sign is ngspice's, so the level
-before the step sets it). The steps and held levels come from
+Reads settling.dat: the differential output, vbp, vbc, the switch source nodes of MSB cells 0, 15 and 30,
+and those cells' currents (the o1 and o2 wire currents together). The steps and held levels come from
 the reference model on the bench's case (benches/lierz_ref.py), so that a change of the case moves them.
 
 t_settle_ns: for each step, the last exit from +-0.5 LSB of the new code's held level, searched from the
 clock pin's 50% rising crossing of the step's cycle to the next falling crossing, measured from that
 rising crossing; 2.0 if the output is still outside the band at the falling crossing; worst of both.
-LSB: the held step divided by 248. vs_excursion_mv: largest departure of a switch source node from its
-level just before the step (the mean over the 0.3 ns before the step's clock edge), within one period
-after each step. cell_current_min_pct: the least current of a probed cell within one period after each
-step, in percent of its level before the step.
+LSB: the held step divided by 248.
+
+vs_excursion_mv: largest departure of a switch source node from its level just before the step (the mean
+over the 0.3 ns before the step's clock edge), within one period after each step.
+
+cell_charge_fc: the charge that a cell fails to deliver through the hand-over, the integral over one
+period from the step's clock edge of its level before the step less its o1 plus o2 current, largest
+magnitude over cells and steps. The o wires also carry the switch pair's channel and overlap charge;
+one gate falls as the other rises, so that charge cancels in the sum to within the pair's asymmetry,
+and what is left is the current the source and cascode did not deliver.
+
+vbias_step_mv: largest departure of vbp or vbc from its level before the step (mean over the 0.3 ns
+before the step's clock edge), from the step's clock edge to the end of its hold.
 """
 import os
 import sys
@@ -25,10 +34,15 @@ import wave  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "settling.txt")
 CELLS = (0, 15, 30)
+BIAS = ("vbp", "vbc")
+
+
+def integral(t, v, t0, t1):
+    return wave.mean(t, v, t0, t1) * (t1 - t0)
 
 
 def main():
-    columns = ["v"] + [f"vs{j}" for j in CELLS] + [f"i{j}" for j in CELLS]
+    columns = ["v", *BIAS] + [f"vs{j}" for j in CELLS] + [f"i{j}" for j in CELLS]
     t, w = wave.read("settling.dat", columns)
     cycles = lierz_ref.expect_case(CASE)
     code = {c.n: c.data_code for c in cycles}
@@ -36,7 +50,7 @@ def main():
     steps = [n for n in steps if {code[n - 1], code[n]} == {0, 248}]
     if len(steps) != 2:
         wave.fail(f"the case should step 0 -> 248 -> 0 once each; steps found at cycles {steps}")
-    worst, excursion, current = 0.0, 0.0, 100.0
+    worst, excursion, charge, bias = 0.0, 0.0, 0.0, 0.0
     for n in steps:
         last = n
         while last + 1 in code and code[last + 1] == code[n]:
@@ -61,15 +75,29 @@ def main():
         print(f"step at cycle {n}: {code[n - 1]} to {code[n]}, held {1e3 * held_old:.3f} mV to "
               f"{1e3 * held_new:.3f} mV, LSB {1e3 * lsb:.4f} mV, settles in {settle:.3f} ns")
         worst = max(worst, settle)
-        window = (t >= t0) & (t <= t0 + wave.T)
+
+        before = (t0 - wave.LEVEL_WINDOW, t0)
+        period = (t >= t0) & (t <= t0 + wave.T)
         for j in CELLS:
-            vs0 = wave.mean(t, w[f"vs{j}"], t0 - 0.3e-9, t0)
-            i0 = wave.mean(t, w[f"i{j}"], t0 - 0.3e-9, t0)
-            excursion = max(excursion, 1e3 * float(np.max(np.abs(w[f"vs{j}"][window] - vs0))))
-            current = min(current, 100 * float(np.min(w[f"i{j}"][window] / i0)))
+            vs0 = wave.mean(t, w[f"vs{j}"], *before)
+            i0 = wave.mean(t, w[f"i{j}"], *before)
+            if not i0 > 0:
+                wave.fail(f"cell {j} carries {i0:.4g} A before the step at cycle {n}")
+            lost = i0 * wave.T - integral(t, w[f"i{j}"], t0, t0 + wave.T)
+            print(f"  cell {j}: current {1e6 * i0:.1f} uA, switch source moves "
+                  f"{1e3 * np.max(np.abs(w[f'vs{j}'][period] - vs0)):.1f} mV, charge lost {1e15 * lost:.2f} fC")
+            excursion = max(excursion, 1e3 * float(np.max(np.abs(w[f"vs{j}"][period] - vs0))))
+            charge = max(charge, 1e15 * abs(lost))
+        hold = (t >= t0) & (t <= wave.rise(last + 1))
+        for name in BIAS:
+            v0 = wave.mean(t, w[name], *before)
+            moved = 1e3 * float(np.max(np.abs(w[name][hold] - v0)))
+            print(f"  {name}: {v0:.4f} V before the step, moves {moved:.4f} mV")
+            bias = max(bias, moved)
     print(f"t_settle_ns = {worst:.4f}")
     print(f"vs_excursion_mv = {excursion:.2f}")
-    print(f"cell_current_min_pct = {current:.2f}")
+    print(f"cell_charge_fc = {charge:.3f}")
+    print(f"vbias_step_mv = {bias:.4f}")
     return 0
 
 

@@ -1,12 +1,13 @@
 Lierz settling: full MSB step 0 -> 248 -> 0 in NRZ, each code held 25 cycles
 * The architecture, section Benches, with the design review's R2 and R4. Case tests/cases/settling.txt
-* (NRZ from the start: reset, 0 x 27, 248 x 25, 0 x 25, 127 x 2): 0 is shown through cycle 29, 248 from
-* cycle 30 to 54, 0 from 55 to 79 (benches/lierz_ref.py). Post benches/settling.py: for each step, the last
+* (NRZ from the start: reset, 0 x 10, 248 x 25, 0 x 25, 127 x 2): 0 is shown through cycle 12, 248 from
+* cycle 13 to 37, 0 from 38 to 62 (benches/lierz_ref.py). Post benches/settling.py: for each step, the last
 * exit from +-0.5 LSB of the new code's held level (the mean over the last 0.3 ns of the data half of its
 * hold's last cycle), searched from the clock pin's 50% rising crossing to the next falling one (2.0 if
-* it never settles there); worst of both steps. It also prints the switch source node's largest
-* excursion and the least cell current through the steps, for MSB cells 0, 15 and 30 (cell current: the
-* drain current of the cell's cascode, which the switch gates' feedthrough to the o pins does not reach).
+* it never settles there); worst of both steps. For MSB cells 0, 15 and 30 it also prints the switch
+* source node's largest excursion and the charge that the cell fails to deliver through the hand-over
+* (its o1 and o2 wire currents together, where the switch pair's channel charge cancels), and for vbp
+* and vbc their largest movement through the steps.
 .include ../spice/lierz_dac.spice
 .include logic.inc
 
@@ -38,12 +39,17 @@ xlogic vdd vss ckl
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34
 + lierz_logic_settling tdl=0.45n
 
-.save v(outp) v(outn) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s) @m.xdac.xarr.xc0.xc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarr.xc15.xc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarr.xc30.xc.msky130_fd_pr__pfet_01v8_lvt[id]
-.tran 50p 322n
+.save v(outp) v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s)
++ @r.xdac.ro1_0[i] @r.xdac.ro2_0[i] @r.xdac.ro1_15[i] @r.xdac.ro2_15[i] @r.xdac.ro1_30[i] @r.xdac.ro2_30[i]
+.tran 50p 255n
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata settling.dat v(outp)-v(outn) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s) @m.xdac.xarr.xc0.xc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarr.xc15.xc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarr.xc30.xc.msky130_fd_pr__pfet_01v8_lvt[id]
+let i0 = @r.xdac.ro1_0[i] + @r.xdac.ro2_0[i]
+let i15 = @r.xdac.ro1_15[i] + @r.xdac.ro2_15[i]
+let i30 = @r.xdac.ro1_30[i] + @r.xdac.ro2_30[i]
+wrdata settling.dat v(outp)-v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s) i0 i15 i30
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -44,5 +44,6 @@ set num_threads=1
 run
 set wr_singlescale
 wrdata sfdr.dat v(outp)-v(outn)
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

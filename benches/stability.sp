@@ -183,5 +183,6 @@ let dc_gain_db = tdb[0]
 echo phase_margin_deg = $&pm
 echo ugf_mhz = $&ugf_mhz
 echo loop_gain_dc_db = $&dc_gain_db
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

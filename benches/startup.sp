@@ -246,5 +246,6 @@ if t1_us > t2_us
   let tw = t1_us
 end
 echo t_start_us = $&tw
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end
