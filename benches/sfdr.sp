@@ -3,8 +3,9 @@ Lierz sfdr: the 60.55 MHz tone, DRRZ on, whole circuit with its co-simulated log
 * 32 times a period (each sample the mean over its 125 ps interval: benches/spectrum.py), coherent FFT
 * of V(outp) - V(outn); fundamental over the largest other bin in (0, fs/2].
 * Case: tests/cases/sfdr.txt (reset, then the tone of tests/cases/sine_31of128.txt). Cycle n's rising
-* clock pin edge is at 2.0037 + 4n ns; reset and its two swallowed vectors take cycles 0 to 3, the tone's
-* first data phase is cycle 5, the record takes cycles 16 to 143 (t0 = 66.0037 ns).
+* clock pin edge is at 2.0037 + 4n ns; reset and its two swallowed vectors take cycles 0 to 3, so the
+* tone's first data phase is cycle 5 (showing its third code); the 8 cycles to settle are 5 to 12, and the
+* record takes cycles 13 to 140 (t0 = 54.0037 ns). The bias starts at rest from the operating point.
 .include ../spice/lierz_dac.spice
 .include logic.inc
 
@@ -38,7 +39,7 @@ xlogic vdd vss ckl
 + lierz_logic_sfdr tdl=0.45n
 
 .save v(outp) v(outn)
-.tran 50p 580n
+.tran 50p 567n
 .control
 set num_threads=1
 run

@@ -1,21 +1,14 @@
 #!/usr/bin/env python3
-"""SFDR of the DAC's differential output, from the waveform that the sfdr deck writes.
+"""SFDR of the DAC's differential output, and the largest spur that the circuit adds to its test pattern.
 
-The deck writes the differential output V(outp) - V(outn) with ngspice's own time steps
-(`wrdata sfdr.dat`). The record is exactly CYCLES sample periods from T0. Each sample
-period is cut into PER_CYCLE equal intervals and the waveform is AVERAGED over each
-interval (the exact integral of the piecewise-linear waveform, divided by the interval),
-not point-sampled: a switching error is a short pulse whose in-band effect is its area, and
-point samples would weigh that area by where the edge happens to fall between samples
-(a second review of the plan, case 1). The averaging is a sinc of the interval, which costs
-0.002 dB at fs/2.
+The waveform is averaged over each 1/32 of a sample period (the exact integral of ngspice's piecewise-linear
+waveform), not point-sampled: a switching error is a short pulse whose in-band effect is its area, and point
+samples would weigh that area by where the edge happens to fall. The averaging costs 0.002 dB at fs/2.
 
-The FFT of the CYCLES * PER_CYCLE averages is coherent (the tone has TONE cycles in CYCLES
-samples), so no window is used. SFDR is the fundamental's bin over the largest other bin in
-(0, fs/2], fs the sample rate.
-
-Prints `sfdr_dbc = X` and the bin of the largest spur, `spur_bin = K` (in units of fs/CYCLES).
-With --png FILE it also draws the spectrum.
+The tone's 8-bit codes alone allow about 61 dBc, so sfdr_dbc hides what the circuit adds below that. The
+added spur is read from the record less the ideal pattern: the codes that the bench plays (its case through
+benches/lierz_ref.py) as a DRRZ waveform, data phase at the code's level on the line through codes 0 and 255
+and zero phase at mid-scale, averaged over the same intervals, through the delay and gain that fit best.
 """
 import argparse
 import math
@@ -24,11 +17,19 @@ import sys
 
 import numpy as np
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
 
 def read_wrdata(path):
     """Time and the first vector of an ngspice wrdata file (columns: time value [time value ...])."""
     rows = []
-    with open(path) as handle:
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise SystemExit(f"spectrum.py: {error}")
+    with handle:
         for line in handle:
             words = line.split()
             if not words:
@@ -59,14 +60,127 @@ def interval_means(t, v, edges):
     return np.diff(area_e) / np.diff(edges)
 
 
+def sfdr(x, cycles, tone):
+    """SFDR in dB and the bin of its spur: the fundamental over the largest other bin in (0, fs/2]."""
+    spectrum = np.abs(np.fft.rfft(x)) / len(x)
+    band = spectrum[1:cycles // 2 + 1]
+    fundamental = band[tone - 1]
+    others = np.delete(band, tone - 1)
+    spur = int(np.argmax(others))
+    spur_bin = spur + 1 if spur + 1 < tone else spur + 2
+    if not fundamental > 0 or not others[spur] > 0:
+        raise SystemExit("spectrum.py: the spectrum is empty or flat; no SFDR can be read")
+    return 20 * math.log10(fundamental / others[spur]), spur_bin, fundamental
+
+
+def record_codes(case, t0, first_edge, period, cycles, tone_codes):
+    """Data-phase codes of the record's cycles, by the bench's convention: cycle n's clock pin edge is at
+    first_edge + n periods, and the reference model gives the code shown after it."""
+    import lierz_ref
+
+    first = (t0 - first_edge) / period
+    if abs(first - round(first)) > 1e-3 or round(first) < 0:
+        raise SystemExit(f"spectrum.py: t0 = {t0:.6g} s is not on a clock pin edge ({first_edge:.6g} s + n periods)")
+    first = round(first)
+    try:
+        shown = lierz_ref.expect_case(case, first + cycles)[first:]
+        tone = read_codes(tone_codes)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"spectrum.py: {error}")
+    codes = np.array([c.data_code for c in shown])
+    if any(c.reset or not c.drrz for c in shown):
+        raise SystemExit("spectrum.py: the record holds cycles in reset or in NRZ")
+    if len(tone) != cycles or not any(np.array_equal(codes, np.roll(tone, -k)) for k in range(cycles)):
+        raise SystemExit(f"spectrum.py: the record's codes from {case} are not one whole period of {tone_codes}")
+    return codes
+
+
+def read_codes(path):
+    codes = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("//", 1)[0].strip()
+            if text:
+                if not text.isdigit() or int(text) > 255:
+                    raise ValueError(f"{path}:{number}: not a code: {text!r}")
+                codes.append(int(text))
+    return np.array(codes)
+
+
+def drrz_means(levels, delay, period, per_cycle):
+    """Interval means of the ideal DRRZ waveform, periodic in the record: data phase m at levels[m] from
+    m periods + delay for half a period, zero phase at 0, averaged over each 1/per_cycle period."""
+    cycles = len(levels)
+    half = period / 2
+    before = np.concatenate(([0.0], np.cumsum(levels * half)))
+    edges = np.arange(cycles * per_cycle + 1) * (period / per_cycle) - delay
+    m = np.floor(edges / period).astype(int)
+    into = edges - m * period
+    wraps, index = np.divmod(m, cycles)
+    area = wraps * before[-1] + before[index] + levels[index] * np.minimum(into, half)
+    return np.diff(area) / (period / per_cycle)
+
+
+def golden_min(cost, low, high, tol):
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = cost(c), cost(d)
+    while b - a > tol:
+        if fc <= fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = cost(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = cost(d)
+    return (a + b) / 2
+
+
+def added_spur(x, codes, period, per_cycle, tone):
+    """Largest bin in (0, fs/2] but the tone's of the record less the fitted ideal pattern, in dB under the
+    record's fundamental; its bin; the delay and the gain (volts per code) of the fit."""
+    cycles = len(codes)
+    band = slice(1, cycles // 2 + 1)
+    record = np.fft.rfft(x)[band]
+    levels = codes - 127.5
+
+    def fit(delay):
+        ideal = np.fft.rfft(drrz_means(levels, delay, period, per_cycle))[band]
+        gain = max(0.0, np.vdot(ideal, record).real / np.vdot(ideal, ideal).real)
+        return gain, record - gain * ideal
+
+    def cost(delay):
+        return float(np.sum(np.abs(fit(delay)[1]) ** 2))
+
+    # The fundamental's phase makes the cost unimodal within a quarter of the tone's period of the best delay.
+    low, high = -period / 2, period / 2
+    delay = golden_min(cost, low, high, 1e-18)
+    if min(delay - low, high - delay) < 1e-12:
+        raise SystemExit(f"spectrum.py: the best delay ({delay * 1e9:.3f} ns) lies at the end of its window: "
+                         "the record is not where the bench's cycle convention puts its pattern")
+    gain, residual = fit(delay)
+    if not gain > 0:
+        raise SystemExit("spectrum.py: the record does not follow its pattern (no positive gain fits)")
+    fundamental = abs(record[tone - 1])
+    spurs = np.abs(np.delete(residual, tone - 1))
+    worst = int(np.argmax(spurs))
+    worst_bin = worst + 1 if worst + 1 < tone else worst + 2
+    return 20 * math.log10(max(spurs[worst], 1e-300) / fundamental), worst_bin, delay, gain
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("data", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sfdr.dat"))
-    parser.add_argument("--t0", type=float, required=True, help="start of the record, s")
+    parser.add_argument("--t0", type=float, required=True, help="start of the record, s, on a clock pin edge")
     parser.add_argument("--period", type=float, default=4e-9, help="sample period, s")
     parser.add_argument("--cycles", type=int, default=128)
     parser.add_argument("--per-cycle", type=int, default=32)
     parser.add_argument("--tone", type=int, default=31, help="tone cycles in the record")
+    parser.add_argument("--case", default=os.path.join(ROOT, "tests/cases/sfdr.txt"), help="the case the bench plays")
+    parser.add_argument("--tone-codes", default=os.path.join(ROOT, "tests/cases/sine_31of128.txt"))
+    parser.add_argument("--first-edge", type=float, default=2.0037e-9, help="clock pin's first rising edge, s")
     parser.add_argument("--png", help="draw the spectrum into this file")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
@@ -75,23 +189,23 @@ def main():
     n = args.cycles * args.per_cycle
     edges = args.t0 + np.arange(n + 1) * (args.period / args.per_cycle)
     x = interval_means(t, v, edges)
-    spectrum = np.abs(np.fft.rfft(x)) / n
-    band = spectrum[1:args.cycles // 2 + 1]  # bins 1 .. fs/2, in units of fs/cycles
-    fundamental = band[args.tone - 1]
-    others = np.delete(band, args.tone - 1)
-    spur = int(np.argmax(others))
-    spur_bin = spur + 1 if spur + 1 < args.tone else spur + 2
-    if fundamental <= 0 or others[spur] <= 0:
-        raise SystemExit("spectrum.py: the spectrum is empty or flat; no SFDR can be read")
-    sfdr = 20 * math.log10(fundamental / others[spur])
-    print(f"sfdr_dbc = {sfdr:.3f}")
+    ratio, spur_bin, fundamental = sfdr(x, args.cycles, args.tone)
+    print(f"sfdr_dbc = {ratio:.3f}")
     print(f"spur_bin = {spur_bin}")
     print(f"fund_mv = {2e3 * fundamental:.3f}")
+
+    codes = record_codes(args.case, args.t0, args.first_edge, args.period, args.cycles, args.tone_codes)
+    added, added_bin, delay, gain = added_spur(x, codes, args.period, args.per_cycle, args.tone)
+    print(f"added_spur_dbc = {added:.3f}")
+    print(f"added_spur_bin = {added_bin}")
+    print(f"pattern_delay_ns = {delay * 1e9:.4f}")
+    print(f"pattern_lsb_mv = {gain * 1e3:.5f}")
 
     if args.png:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
+        band = np.abs(np.fft.rfft(x))[1:args.cycles // 2 + 1] / n
         fs = 1 / args.period
         freq = np.arange(1, len(band) + 1) * fs / args.cycles / 1e6
         db = 20 * np.log10(np.maximum(band, 1e-12) / fundamental)
@@ -102,7 +216,7 @@ def main():
         ax.set_xlabel("frequency (MHz)")
         ax.set_ylabel("dBc")
         ax.axhline(-48, color="r", lw=0.8, ls="--", label="limit -48 dBc")
-        ax.set_title(args.title or f"SFDR {sfdr:.1f} dBc")
+        ax.set_title(args.title or f"SFDR {ratio:.1f} dBc")
         ax.legend(loc="upper right", fontsize=8)
         ax.grid(alpha=0.3)
         fig.tight_layout()

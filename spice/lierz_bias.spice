@@ -91,11 +91,15 @@ xbd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=1 ad=0.667 as=0.667 pd=5
 * ^ narrow: at 2 x 16 uA its V_SG exceeds the cascode's by the source's V_DS (0.43 V at typical);
 *   W = 2.3 um splits the margin at the low-resistor slow corner: source 58 mV, cascode 55 mV
 xns vbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Decoupling, MIM (2 fF/um^2), bottom plate to vdd: vbp 2.0 pF (the array's gates add ~20 pF),
-* vbc 9.8 pF: a full MSB step couples ~1.5 fC into vbc through 31 cascodes' C_gd,
-* which moves it < 0.2 mV.
+* Decoupling to vdd. MIM (2 fF/um^2): vbp 2.0 pF (the array's gates add ~20 pF), vbc 9.8 pF.
+* vbc also carries a PMOS gate, which stores 3.3 times the MIM's charge per area: an MSB step
+* moves the 31 switch source nodes by up to 40 mV at once, and the cascodes' gate-drain
+* capacitance couples that into vbc, most at ss_cold_rlow (about 0.7 mV there with the MIM alone).
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcbc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xmbc vdd vbc vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=10 nf=48 ad=68.7 as=68.7 pd=504 ps=504
+* ^ 4800 um^2, 32 pF at tt, 28 pF at ss; inverted at every corner (V_SG >= 1.09 V); an MSB step
+*   then moves vbc by at most 0.16 mV
 .ends lierz_bias_core
 
 .subckt lierz_bias vdd vss vref vbp vbc

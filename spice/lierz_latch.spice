@@ -22,16 +22,15 @@
 *      sp = NOR(y, sn) and sn = NOR(x, sp). A gate rises only once the other gate has fallen
 *      below the threshold of the cross NMOS that holds it low, and then through a series PMOS
 *      pair; a gate falls through one NMOS as soon as x or y rises. The turn-on (falling) edge
-*      leads, and the gates cross at 0.16 to 0.25 V over the four corners, 0.12 V or more under
+*      leads, and the gates cross at 0.10 to 0.16 V over the five corners, 0.2 V or more under
 *      V_S - |V_th,sw| of the switch: both switches conduct through the hand-over and the switch
 *      source node is never left floating. While x and y both sit low in the clock crossover,
 *      the NOR pair holds its state.
-*   The edges are deliberately moderate (10-90: about 125 ps at typical, 100 to 175 ps over the
-*   corners): the switch couples its gate into the switch source node through its channel;
-*   faster edges move that node further for no gain in settling, which the clock pin to switch
-*   delay (0.55 ns at ss_hot) bounds. With the switch wells on vdd that node moves 36 to 83 mV at
-*   an MSB edge over the corners (settling bench; the architecture budgets 50 mV): see the design's
-*   failure notes.
+*   The crossing level, more than the edge speed, sets how far the switch source node moves.
+*   With both gates at the crossing the two switches share the cell current; that leaves the
+*   node where it rests only for a crossing of 0.12 to 0.16 V (a DC run of the cell), and each
+*   10 mV above it lifts the node by about 8 mV, each 10 mV below it pulls the node down. The
+*   turn-on NMOS is sized for that crossing (see the driver below).
 * No node is left to a race at the operating point: x and y are static functions of ck, b and r,
 * and with x /= y the NOR pair has one solution, so every latch starts from a defined state.
 *
@@ -74,21 +73,23 @@ xnyr1 nyr rb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.158 as=0.435 pd=
 
 * Crossing-point driver, sp = NOR(y, sn) and sn = NOR(x, sp), into about 55 fF of switch gate
 * and wire each.
-*   xnsp1/xnsn1 (1.5 um): the turn-on edge, about 125 ps 10-90 into that load at typical; wider
-*     makes it faster and moves the switch source node further, narrower costs delay.
+*   xnsp1/xnsn1 (2.75 um): the turn-on edge, about 70 ps 10-90 into that load at typical. Its
+*     width sets the crossing: at 1.5 um the gates crossed at 0.15 to 0.24 V and the switch
+*     source node rose 36 to 83 mV at an MSB step; at 3 um they crossed at 0.09 V at ss_cold_rlow
+*     and it fell 46 mV there. At 2.75 um it moves 24 to 38 mV over the five corners.
 *   xnsp2/xnsn2 (1 um, cross): holds the other gate low until this one has fallen below its
-*     threshold; its width against the PMOS pair sets the crossing level (narrower raises it).
-*   xpsp1,2/xpsn1,2 (8 um pair): the turn-off edge, about 120 ps 10-90 at typical; it starts
+*     threshold; the crossing moves little with its width (2 um: 5 mV lower at typical).
+*   xpsp1,2/xpsn1,2 (8 um pair): the turn-off edge, about 105 ps 10-90 at typical; it starts
 *     only once the other gate is near vss, so the current has moved before the old switch lets
 *     go. Wider raises the crossing (it overcomes the cross NMOS earlier) and loads x and y.
 *     The device on the cross input sits at the rail, the one on x or y at the output.
 xpsp1 psp sn  vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=0.84  as=2.32  pd=0.21 ps=16.6
 xpsp2 sp  y   psp vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=0.84  pd=16.6 ps=0.21
-xnsp1 sp  y   vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnsp1 sp  y   vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.798 as=0.798 pd=6.08 ps=6.08
 xnsp2 sp  sn  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xpsn1 psn sp  vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=0.84  as=2.32  pd=0.21 ps=16.6
 xpsn2 sn  x   psn vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=0.84  pd=16.6 ps=0.21
-xnsn1 sn  x   vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnsn1 sn  x   vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.798 as=0.798 pd=6.08 ps=6.08
 xnsn2 sn  sp  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 .ends lierz_latch
