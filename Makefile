@@ -102,15 +102,41 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SFDR_RUN := build/signoff/lierz.sim.sfdr/spec/sfdr/tt
 
 .PHONY: test sfdr
-test: all
+test: all model-test spectrum-test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
-	echo "== run times (minutes, wall time under the run's own load)"; \
-	python3 benches/run_times.py build/signoff/lierz || status=1; \
+	echo "== run times"; \
+	python3 benches/run_times.py $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	echo "CPU time of everything this shell ran (first line: the shell, second: its children; user, system):"; \
+	times; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 sfdr: all
 	signoff sim signoff/lierz.toml sfdr --corner tt
-	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 66.0037e-9 --png doc/spectrum_tt.png \
+	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 54.0037e-9 --png doc/spectrum_tt.png \
 	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (schematic)"
+
+# model bench tests, a few seconds
+.PHONY: model-test
+model-test:
+	python3 tests/model_test.py
+
+# spectrum script's known-answer tests, seconds; crossing corners, once, outside CI
+.PHONY: spectrum-test crossings
+spectrum-test:
+	python3 tests/spectrum_test.py
+
+crossings: all
+	python3 benches/crossings.py --jobs 3
+
+# Drawn array: the GDS that signoff/lierz_array.toml checks (a second, always remade), and its
+# picture in doc/.
+.PHONY: layout layout-png
+all: layout
+layout:
+	mkdir -p build/gds
+	python3 layout/lierz_array.py build/gds/lierz_array.gds
+
+layout-png: layout
+	klayout -zz -r layout/plot_array.py -rd gds=build/gds/lierz_array.gds -rd png=doc/lierz_array.png

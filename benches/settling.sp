@@ -39,7 +39,7 @@ xlogic vdd vss ckl
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 r32 r33 r34
 + lierz_logic_settling tdl=0.45n
 
-.save v(outp) v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s)
+.save v(outp) v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0_s) v(xdac.xarr.xc15_s) v(xdac.xarr.xc30_s)
 + @r.xdac.ro1_0[i] @r.xdac.ro2_0[i] @r.xdac.ro1_15[i] @r.xdac.ro2_15[i] @r.xdac.ro1_30[i] @r.xdac.ro2_30[i]
 .tran 50p 255n
 .control
@@ -49,7 +49,7 @@ set wr_singlescale
 let i0 = @r.xdac.ro1_0[i] + @r.xdac.ro2_0[i]
 let i15 = @r.xdac.ro1_15[i] + @r.xdac.ro2_15[i]
 let i30 = @r.xdac.ro1_30[i] + @r.xdac.ro2_30[i]
-wrdata settling.dat v(outp)-v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0.s) v(xdac.xarr.xc15.s) v(xdac.xarr.xc30.s) i0 i15 i30
+wrdata settling.dat v(outp)-v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0_s) v(xdac.xarr.xc15_s) v(xdac.xarr.xc30_s) i0 i15 i30
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

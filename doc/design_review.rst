@@ -1,79 +1,145 @@
-Lierz: second review of the plan
-================================
+Lierz design review record
+==========================
 
-Five cases from a second reading of the plan and the specification, made before they were simulated.
-Each entry says what the case was, what was run to show it, and what the design does about it now.
-Figures name their run; all are schematic figures from the run stated.
+The plan was reviewed three times before the work it covers: the first review (R1 to R8) before any
+circuit, the second (S1 to S5) once the whole circuit ran at typical, and the third (D1 to D6) before the
+corners, the drawn array, the model and the flow. Each row gives the failing case that the review
+showed, its severity, the fix or the reason for none, and the bench, row or run that covers it. Figures
+are in the README's results, from the run named there.
 
-1. Point samples weigh a switching error by where its edge falls
-----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-*Case.* The SFDR figure took one point sample every 125 ps (32 a period). At typical the output time
-constant is about 25 ohm x 2.3 pF = 58 ps, so a code-dependent edge shift is a pulse whose in-band
-effect is its area; a point sample weighs that area by 0.28 to 2.45, fixed for the whole record by the
-clock-to-output delay, and can report a circuit several dB better than it is.
-
-*Held.* Yes, for the plan as written.
-
-*Now.* The spectrum script of the sfdr bench averages the waveform over each 1/32-period interval (the
-exact integral of ngspice's piecewise-linear waveform, at its own time steps) before the coherent FFT.
-Its check on an ideal return-to-zero tone with a 60 ps first-order edge gives 61.0 dBc against 61.1 dBc
-for the ideal record (the test pattern's own limit), so the averaging adds no error of its own. The
-model is not built yet: the same averaging is written into its pending entry.
-
-2. Headroom only at the high-resistor slow corner
--------------------------------------------------
-
-*Case.* The unit current is vref / R_set, so it is largest with low poly resistance; the locked slow
-corners take high resistance only. A slow part at 1.71 V, 0 C with low poly (about 1.35 times the
-current of ss_cold) lies within the stated range and has the least headroom.
-
-*Held.* Yes.
-
-*Now.* The project's configuration adds the corner ss_cold_rlow (ss, 1.71 V, 0 C, resistors and
-capacitors low). Every locked row that holds at every corner (function, fullscale, settling, sfdr,
-stability, start-up) runs there too, at its locked limit. The cells' headroom at that corner, from the
-cells' operating-point deck (an MSB cell with its output at 0 and at 0.25 V, the switch wells on vdd):
-switch source node 1.00 to 1.02 V, source 58 to 61 mV and cascode 55 to 74 mV out of triode (budget
-50 mV each). At that corner run A gives full scale 0.4954 V, SFDR 60.69 dBc, function 0.036 LSB and
-settling 0.78 ns, all within their locked limits.
-
-3. The start-up figure passes a bias that never starts
-------------------------------------------------------
-
-*Case.* A bias stuck in its zero-current state holds a steady unit current near zero, which is "its
-final value", and the bench printed about 0 us.
-
-*Held.* Yes, for the bench as first defined.
-
-*Now.* The start-up bench requires the final unit current to lie within 5% of vref / (2 R_set) at that
-corner, with R_set measured on a replica string of the same 16 segments carrying a known bench current,
-not read from the circuit's own state; otherwise it prints 99 us. The planted fault that ties the bias
-generator's start branch to vss (a bias that never starts) is caught by this row.
-
-4. The model leaves out the switching errors it must predict
-------------------------------------------------------------
-
-*Case.* A model with equal currents, Z_o and skew only stays near the test pattern's 61.3 dBc whatever
-the switches do, so the agreement row (3 dB) would fail once the transistors show switching spurs, and
-the DRRZ gain could not reach 6 dB.
-
-*Held.* Yes, for the plan as written.
-
-*Now.* Not built yet. The model stands in the pending list with the rule: each modelled cell carries a
-switching-error term (edge shape and charge per transition direction, and its dependence on how many
-cells switch), extracted from block transients at the same corner.
-
-5. The input d has no timing at the clk pin
--------------------------------------------
-
-*Case.* The plan registers d "on the rising edge" but samples it after the clock buffer and the logic's
-own clock tree; a user launching d from the clk pin's edge could be caught mid-change.
-
-*Held.* Yes.
-
-*Now.* The clocks bench prints clk_to_ckl_ps, the clock pin to ckl delay, at every corner (216 ps at
-tt, 177 to 273 ps over the locked corners, clocks bench). The setup and hold of d at the clk pin are
-stated in the datasheet section of the README from that delay; constraining d in the logic's SDC against
-the pin clock with that delay included belongs to the logic's flow, which is not built yet and carries
-the rule in its pending entry.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ff_cold b changes about 0.2 ns after ckl falls, possibly before ck reaches the latches, so the
+       next sample leaks into the end of the data phase.
+     - high
+     - The interface window is measured at each latch input against its own ck; the clock buffer's
+       ckl-to-ck offsets per corner become the flow's clock latency.
+     - Function bench at both ends of the window (win_early, win_late); clocks bench. The flow's
+       SDC is not built yet (pending: flow).
+   * - R2
+     - ss_cold, NRZ step 0 to 248: a crossing near vdd/2 leaves both PMOS switches off for about 30 ps,
+       the switch source node jumps and the cell currents move for hundreds of ns.
+     - high
+     - Cross-coupled NOR crossing-point driver whose turn-on NMOS (2.75 um) puts the gates' crossing
+       where the switch source node stays at rest; 32 pF MOS capacitor on vbc.
+     - Settling bench, project rows switch_source_excursion (50 mV), cell_charge and bias_step
+       (0.2 mV), every corner; make crossings.
+   * - R3
+     - In NRZ the second half holds the sample's own code, so a correct circuit at code 255 read
+       128 LSB of error.
+     - medium
+     - Expected levels come sample by sample from the logic's reference model, the mode change
+       included.
+     - Function bench, rows function and function_tt.
+   * - R4
+     - Later clock edges' feedthrough made the settling search report 2 to 14 ns; a level taken
+       16 ns after the step hid a slow bias tail.
+     - medium
+     - Holds of 25 cycles after each step, the held level from the hold's last cycle, the search
+       from the clock pin's rising edge to the next falling edge.
+     - Settling bench, row settling.
+   * - R5
+     - Equation (1) of the reference read as a power ratio gave HD3 of -48 dBc at 100 kohm and two
+       findings built on it.
+     - low
+     - The budget states HD3 as an amplitude ratio (-96 dBc at 100 kohm); Z_o stays budgeted for
+       pulse shape and settling.
+     - zout bench on the extracted array, row zout. HD3 from R_o and C_o in the model is not built
+       yet (pending: model).
+   * - R6
+     - At ss_hot, 30.4 ohm loads with their poly capacitance and a six-stage clock path took
+       settling to about 1.4 ns.
+     - high
+     - Four stages from the clock pin to the switch; the load block carries its poly capacitance.
+     - Settling bench at ss_hot, row settling.
+   * - R7
+     - Nothing budgeted CI time; the plan's runs came near 60 minutes.
+     - medium
+     - A CI-time budget, measured at every landing.
+     - make test's run-time table (see D1).
+   * - R8
+     - Measured from 90% of a 100 us ramp, the start-up row asked for full accuracy 170 mV under the
+       minimum supply.
+     - medium
+     - The figure runs from the supply reaching its final value.
+     - Startup bench, row startup.
+   * - S1
+     - Point samples weigh a switching error by where its edge falls between them, by 0.28 to 2.45.
+     - medium
+     - The sfdr post averages each 1/32 of a sample period exactly before the FFT.
+     - make spectrum-test; sfdr bench.
+   * - S2
+     - The unit current is largest with low poly resistance, which no locked slow corner has:
+       headroom is least at ss, 1.71 V, 0 C, resistors low.
+     - high
+     - Project corner ss_cold_rlow, where every locked row that holds at every corner runs.
+     - Every bench at ss_cold_rlow in the CI run.
+   * - S3
+     - A bias stuck at zero current holds a steady final value, and start-up read about 0 us.
+     - high
+     - The final unit current must lie within 5% of vref / (2 R_set) measured on a replica string.
+     - Startup bench; planted fault bias_start_to_vss.
+   * - S4
+     - A model of currents, Z_o and skew alone stays near the pattern's 61 dBc whatever the switches
+       do.
+     - medium
+     - Each modelled cell gets a switching-error term from block transients.
+     - Not built yet (pending: model).
+   * - S5
+     - d is registered after the clock buffer and the logic's clock tree, with no timing at the clk
+       pin.
+     - medium
+     - The clocks bench prints the clk-to-ckl delay; the README states the input timing; the flow's
+       SDC will constrain d against the clk pin.
+     - Clocks bench (clk_to_ckl_ps). The SDC is not built yet (pending: flow).
+   * - D1
+     - The landed run's CPU time added up to about 247 core-minutes: 124 minutes of wall time on a
+       2-core machine, over CI's 120.
+     - high
+     - KLU for every simulation; the function bench as two one-DAC runs side by side; 10 cycles
+       instead of 27 before the first settling step and the sfdr record from cycle 13, both shown
+       to carry no information; a step-control setting only where every figure holds (xtrtol was
+       not taken).
+     - make test prints each run's CPU time and the sum, against 200 core-minutes.
+   * - D2
+     - 49 dfstp_1 flip-flops (1.15 ns clock to output in the slow library) leave b about 1.5 ns
+       after ck at the flow's slow corner, past the window.
+     - high
+     - No asynchronous set on the output path; the window's late end from the latch's own setup.
+     - Not built yet (pending: flow).
+   * - D3
+     - The settling bench's device-current probes do not survive extraction, and the o-wire current
+       carries the switch channel's charge.
+     - high
+     - The switch source nodes of cells 0, 15 and 30 are labelled nets of the array's top cell; the
+       cell-current figure became the charge that the cell fails to deliver through the hand-over.
+     - Settling bench on the extracted array (vs_excursion_mv, cell_charge_fc).
+   * - D4
+     - The tone's own codes allow 61.1 dBc, so the SFDR and agreement rows read the pattern, not the
+       circuit.
+     - medium
+     - The sfdr post also prints the largest spur that the circuit adds to its pattern.
+     - sfdr bench (added_spur_dbc); make spectrum-test. The agreement row on the added spur is not
+       built yet (pending: model).
+   * - D5
+     - o wires across the grid would take C_o past 26 fF and Z_o under 100 kohm; gate nets across it
+       would load the latch.
+     - high
+     - Cascodes and switches in one row against the o edge, each o pin on its switch drains; gate
+       nets on metal 4 over a metal 3 shield.
+     - signoff/lierz_array.toml: rows zout, output_capacitance (15 fF) and gate_load on the extracted
+       array; settling bench on the extracted gate load.
+   * - D6
+     - A reset asserted during a zero phase changes r while the latches look at it: 9 and 12 LSB of
+       error at the late end of the window.
+     - medium
+     - Synchronous reset of the output registers; a mid-run reset in the function case.
+     - Not built yet (pending: flow, which carries the logic's change).

@@ -1,10 +1,7 @@
-* lierz_array: the 35 current cells of Lierz. Cell j's outputs are its own pins; the top level
-* joins them into the o1 and o2 buses, so one cell's impedance can be measured in place.
-* Cells j = 0..30: 8I MSB (lierz_cell8); 31, 32, 33: 1I, 2I, 4I; 34: the spare 1I (always to
-* o1 in the data phase). 256 unit sources in all. This is the core that is drawn later (unit
-* sources in common centroid); until then it is the schematic of the cells, with no wiring of
-* its own (the top level carries the estimated o-pin and bias-rail wiring).
-* Ports: vdd vss vbp vbc sp0..sp34 sn0..sn34 o1_0..o1_34 o2_0..o2_34
+* lierz_array: the 35 current cells of Lierz, drawn by layout/lierz_array.py. Cell j's outputs
+* are its own pins; the top level joins them into the o1 and o2 buses, so that one cell's
+* impedance can be measured in place. Cells 0..30 are 8I, 31..33 are 1I, 2I, 4I, 34 is the
+* spare 1I. In the drawing vss carries only the substrate ties and the gate-net shield.
 .subckt lierz_array vdd vss vbp vbc
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20 sp21 sp22 sp23 sp24 sp25 sp26 sp27 sp28 sp29 sp30 sp31 sp32 sp33 sp34
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 sn31 sn32 sn33 sn34

@@ -6,7 +6,7 @@
 * One feedback loop, one amplifier (lierz_bias_ota). A replica of two unit sources (same L, same
 * V_ov) with two unit cascodes carries 2I into R_set; the amplifier compares the top of R_set (fb)
 * with vref and drives vbp, the gate line of the replica and of all 256 unit sources. vbp carries
-* about 20 pF of array gates: it is the loop's dominant pole. vbc comes from a low-voltage cascode
+* about 26 pF of array gates: it is the loop's dominant pole. vbc comes from a low-voltage cascode
 * bias: a diode-connected lvt PMOS of the cascode's type, narrower and longer, fed from the
 * resistor-defined current of the nb branch, puts vbc = vdd - V_SG,b so that the sources sit at
 * V_DS = V_SG,b - V_SG,c, about 0.4 V, >= 50 mV out of triode at every corner, independent of vdd.
@@ -41,9 +41,9 @@ xn4 vbp x vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.
 .ends lierz_bias_ota
 
 .subckt lierz_bias_core vdd vss nb fb vbp vbc
-* Replica: two unit sources (W = 22 um in 2 fingers of 11 um, L = 1 um) and two unit cascodes;
+* Replica: two unit sources (W = 25 um in 2 fingers of 12.5 um, L = 1.13 um) and two unit cascodes;
 * 2I = 78 uA into R_set. Same gate lines as the array, same V_DS at the source (set by vbc).
-xrs ra vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=2 ad=3.08 as=6.38 pd=22.6 ps=45.2
+xrs ra vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1.13 nf=2 ad=3.5 as=7.25 pd=25.56 ps=51.16
 xrc fb vbc ra vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.4 as=2.9 pd=10.6 ps=21.2
 * R_set: 16 unit segments in series, fb to vss (each 800 ohm, w = 3.2 um, l = 52.2 um, as the loads).
 xrs0 fb r1 sky130_fd_pr__res_generic_po w=3.2 l=52.2
@@ -91,7 +91,7 @@ xbd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=1 ad=0.667 as=0.667 pd=5
 * ^ narrow: at 2 x 16 uA its V_SG exceeds the cascode's by the source's V_DS (0.43 V at typical);
 *   W = 2.3 um splits the margin at the low-resistor slow corner: source 58 mV, cascode 55 mV
 xns vbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Decoupling to vdd. MIM (2 fF/um^2): vbp 2.0 pF (the array's gates add ~20 pF), vbc 9.8 pF.
+* Decoupling to vdd. MIM (2 fF/um^2): vbp 2.0 pF (the array's gates add about 26 pF), vbc 9.8 pF.
 * vbc also carries a PMOS gate, which stores 3.3 times the MIM's charge per area: an MSB step
 * moves the 31 switch source nodes by up to 40 mV at once, and the cascodes' gate-drain
 * capacitance couples that into vbc, most at ss_cold_rlow (about 0.7 mV there with the MIM alone).

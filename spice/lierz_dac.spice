@@ -1,13 +1,8 @@
-* lierz_dac: the Lierz DAC's top level. Joins the blocks with estimated wire loads on the
-* buses, the clock and the gate nets. Included by the benches, never listed as a cell.
-* Wire loads are estimates for a core of about 250 um x 200 um, metal 1 to 3 at about
-* 0.1 fF/um and 0.125 ohm/sq; they are parasitics, not designed parts, and leave the
-* netlist once the array is drawn and extracted.
-*
-* Ports: vdd vss vref clk b[34:0] r[34:0] ckl outp outn
-*   b[j], r[j]: cell j's data-phase and zero-phase controls from the logic (1: current to outp)
-*   ckl: the logic's clock, from the clock buffer
-* Cell order: j = 0..30 MSB 8I, 31..33 LSB 1I 2I 4I, 34 the spare 1I.
+* lierz_dac: the Lierz DAC's top level, included by the benches and never listed as a cell. The
+* array is drawn and its extracted netlist stands in for its schematic; the wire loads here are
+* estimates for the wiring outside it (metal 1 to 3 at about 0.1 fF/um and 0.125 ohm/sq).
+* b[j] and r[j] are cell j's data-phase and zero-phase controls (1: current to outp); j = 0..30 are
+* the 8I cells, 31..33 the 1I, 2I and 4I cells, 34 the spare 1I.
 .include lierz_bias.spice
 .include lierz_cell.spice
 .include lierz_array.spice
@@ -280,153 +275,154 @@ xl32 vdd vss ck32 ckb32 b32 r32 spl32 snl32 lierz_latch
 xl33 vdd vss ck33 ckb33 b33 r33 spl33 snl33 lierz_latch
 xl34 vdd vss ck34 ckb34 b34 r34 spl34 snl34 lierz_latch
 
-* Gate nets from each latch to its switch pair: about 20 um of metal 1, 2.5 ohm and 2 fF,
-* equal for every cell so that the switching skew stays below 5 ps.
-rsp0 spl0 sp0 2.5
-csp0 sp0 vss 2f
-rsn0 snl0 sn0 2.5
-csn0 sn0 vss 2f
-rsp1 spl1 sp1 2.5
-csp1 sp1 vss 2f
-rsn1 snl1 sn1 2.5
-csn1 sn1 vss 2f
-rsp2 spl2 sp2 2.5
-csp2 sp2 vss 2f
-rsn2 snl2 sn2 2.5
-csn2 sn2 vss 2f
-rsp3 spl3 sp3 2.5
-csp3 sp3 vss 2f
-rsn3 snl3 sn3 2.5
-csn3 sn3 vss 2f
-rsp4 spl4 sp4 2.5
-csp4 sp4 vss 2f
-rsn4 snl4 sn4 2.5
-csn4 sn4 vss 2f
-rsp5 spl5 sp5 2.5
-csp5 sp5 vss 2f
-rsn5 snl5 sn5 2.5
-csn5 sn5 vss 2f
-rsp6 spl6 sp6 2.5
-csp6 sp6 vss 2f
-rsn6 snl6 sn6 2.5
-csn6 sn6 vss 2f
-rsp7 spl7 sp7 2.5
-csp7 sp7 vss 2f
-rsn7 snl7 sn7 2.5
-csn7 sn7 vss 2f
-rsp8 spl8 sp8 2.5
-csp8 sp8 vss 2f
-rsn8 snl8 sn8 2.5
-csn8 sn8 vss 2f
-rsp9 spl9 sp9 2.5
-csp9 sp9 vss 2f
-rsn9 snl9 sn9 2.5
-csn9 sn9 vss 2f
-rsp10 spl10 sp10 2.5
-csp10 sp10 vss 2f
-rsn10 snl10 sn10 2.5
-csn10 sn10 vss 2f
-rsp11 spl11 sp11 2.5
-csp11 sp11 vss 2f
-rsn11 snl11 sn11 2.5
-csn11 sn11 vss 2f
-rsp12 spl12 sp12 2.5
-csp12 sp12 vss 2f
-rsn12 snl12 sn12 2.5
-csn12 sn12 vss 2f
-rsp13 spl13 sp13 2.5
-csp13 sp13 vss 2f
-rsn13 snl13 sn13 2.5
-csn13 sn13 vss 2f
-rsp14 spl14 sp14 2.5
-csp14 sp14 vss 2f
-rsn14 snl14 sn14 2.5
-csn14 sn14 vss 2f
-rsp15 spl15 sp15 2.5
-csp15 sp15 vss 2f
-rsn15 snl15 sn15 2.5
-csn15 sn15 vss 2f
-rsp16 spl16 sp16 2.5
-csp16 sp16 vss 2f
-rsn16 snl16 sn16 2.5
-csn16 sn16 vss 2f
-rsp17 spl17 sp17 2.5
-csp17 sp17 vss 2f
-rsn17 snl17 sn17 2.5
-csn17 sn17 vss 2f
-rsp18 spl18 sp18 2.5
-csp18 sp18 vss 2f
-rsn18 snl18 sn18 2.5
-csn18 sn18 vss 2f
-rsp19 spl19 sp19 2.5
-csp19 sp19 vss 2f
-rsn19 snl19 sn19 2.5
-csn19 sn19 vss 2f
-rsp20 spl20 sp20 2.5
-csp20 sp20 vss 2f
-rsn20 snl20 sn20 2.5
-csn20 sn20 vss 2f
-rsp21 spl21 sp21 2.5
-csp21 sp21 vss 2f
-rsn21 snl21 sn21 2.5
-csn21 sn21 vss 2f
-rsp22 spl22 sp22 2.5
-csp22 sp22 vss 2f
-rsn22 snl22 sn22 2.5
-csn22 sn22 vss 2f
-rsp23 spl23 sp23 2.5
-csp23 sp23 vss 2f
-rsn23 snl23 sn23 2.5
-csn23 sn23 vss 2f
-rsp24 spl24 sp24 2.5
-csp24 sp24 vss 2f
-rsn24 snl24 sn24 2.5
-csn24 sn24 vss 2f
-rsp25 spl25 sp25 2.5
-csp25 sp25 vss 2f
-rsn25 snl25 sn25 2.5
-csn25 sn25 vss 2f
-rsp26 spl26 sp26 2.5
-csp26 sp26 vss 2f
-rsn26 snl26 sn26 2.5
-csn26 sn26 vss 2f
-rsp27 spl27 sp27 2.5
-csp27 sp27 vss 2f
-rsn27 snl27 sn27 2.5
-csn27 sn27 vss 2f
-rsp28 spl28 sp28 2.5
-csp28 sp28 vss 2f
-rsn28 snl28 sn28 2.5
-csn28 sn28 vss 2f
-rsp29 spl29 sp29 2.5
-csp29 sp29 vss 2f
-rsn29 snl29 sn29 2.5
-csn29 sn29 vss 2f
-rsp30 spl30 sp30 2.5
-csp30 sp30 vss 2f
-rsn30 snl30 sn30 2.5
-csn30 sn30 vss 2f
-rsp31 spl31 sp31 2.5
-csp31 sp31 vss 2f
-rsn31 snl31 sn31 2.5
-csn31 sn31 vss 2f
-rsp32 spl32 sp32 2.5
-csp32 sp32 vss 2f
-rsn32 snl32 sn32 2.5
-csn32 sn32 vss 2f
-rsp33 spl33 sp33 2.5
-csp33 sp33 vss 2f
-rsn33 snl33 sn33 2.5
-csn33 sn33 vss 2f
-rsp34 spl34 sp34 2.5
-csp34 sp34 vss 2f
-rsn34 snl34 sn34 2.5
-csn34 sn34 vss 2f
+* Gate nets from each latch to its pins on the array's top edge, the latch row against that edge:
+* about 10 um of metal 1 (1.3 ohm, 1 fF), equal for every cell. The gate nets inside the array are drawn.
+rsp0 spl0 sp0 1.3
+csp0 sp0 vss 1f
+rsn0 snl0 sn0 1.3
+csn0 sn0 vss 1f
+rsp1 spl1 sp1 1.3
+csp1 sp1 vss 1f
+rsn1 snl1 sn1 1.3
+csn1 sn1 vss 1f
+rsp2 spl2 sp2 1.3
+csp2 sp2 vss 1f
+rsn2 snl2 sn2 1.3
+csn2 sn2 vss 1f
+rsp3 spl3 sp3 1.3
+csp3 sp3 vss 1f
+rsn3 snl3 sn3 1.3
+csn3 sn3 vss 1f
+rsp4 spl4 sp4 1.3
+csp4 sp4 vss 1f
+rsn4 snl4 sn4 1.3
+csn4 sn4 vss 1f
+rsp5 spl5 sp5 1.3
+csp5 sp5 vss 1f
+rsn5 snl5 sn5 1.3
+csn5 sn5 vss 1f
+rsp6 spl6 sp6 1.3
+csp6 sp6 vss 1f
+rsn6 snl6 sn6 1.3
+csn6 sn6 vss 1f
+rsp7 spl7 sp7 1.3
+csp7 sp7 vss 1f
+rsn7 snl7 sn7 1.3
+csn7 sn7 vss 1f
+rsp8 spl8 sp8 1.3
+csp8 sp8 vss 1f
+rsn8 snl8 sn8 1.3
+csn8 sn8 vss 1f
+rsp9 spl9 sp9 1.3
+csp9 sp9 vss 1f
+rsn9 snl9 sn9 1.3
+csn9 sn9 vss 1f
+rsp10 spl10 sp10 1.3
+csp10 sp10 vss 1f
+rsn10 snl10 sn10 1.3
+csn10 sn10 vss 1f
+rsp11 spl11 sp11 1.3
+csp11 sp11 vss 1f
+rsn11 snl11 sn11 1.3
+csn11 sn11 vss 1f
+rsp12 spl12 sp12 1.3
+csp12 sp12 vss 1f
+rsn12 snl12 sn12 1.3
+csn12 sn12 vss 1f
+rsp13 spl13 sp13 1.3
+csp13 sp13 vss 1f
+rsn13 snl13 sn13 1.3
+csn13 sn13 vss 1f
+rsp14 spl14 sp14 1.3
+csp14 sp14 vss 1f
+rsn14 snl14 sn14 1.3
+csn14 sn14 vss 1f
+rsp15 spl15 sp15 1.3
+csp15 sp15 vss 1f
+rsn15 snl15 sn15 1.3
+csn15 sn15 vss 1f
+rsp16 spl16 sp16 1.3
+csp16 sp16 vss 1f
+rsn16 snl16 sn16 1.3
+csn16 sn16 vss 1f
+rsp17 spl17 sp17 1.3
+csp17 sp17 vss 1f
+rsn17 snl17 sn17 1.3
+csn17 sn17 vss 1f
+rsp18 spl18 sp18 1.3
+csp18 sp18 vss 1f
+rsn18 snl18 sn18 1.3
+csn18 sn18 vss 1f
+rsp19 spl19 sp19 1.3
+csp19 sp19 vss 1f
+rsn19 snl19 sn19 1.3
+csn19 sn19 vss 1f
+rsp20 spl20 sp20 1.3
+csp20 sp20 vss 1f
+rsn20 snl20 sn20 1.3
+csn20 sn20 vss 1f
+rsp21 spl21 sp21 1.3
+csp21 sp21 vss 1f
+rsn21 snl21 sn21 1.3
+csn21 sn21 vss 1f
+rsp22 spl22 sp22 1.3
+csp22 sp22 vss 1f
+rsn22 snl22 sn22 1.3
+csn22 sn22 vss 1f
+rsp23 spl23 sp23 1.3
+csp23 sp23 vss 1f
+rsn23 snl23 sn23 1.3
+csn23 sn23 vss 1f
+rsp24 spl24 sp24 1.3
+csp24 sp24 vss 1f
+rsn24 snl24 sn24 1.3
+csn24 sn24 vss 1f
+rsp25 spl25 sp25 1.3
+csp25 sp25 vss 1f
+rsn25 snl25 sn25 1.3
+csn25 sn25 vss 1f
+rsp26 spl26 sp26 1.3
+csp26 sp26 vss 1f
+rsn26 snl26 sn26 1.3
+csn26 sn26 vss 1f
+rsp27 spl27 sp27 1.3
+csp27 sp27 vss 1f
+rsn27 snl27 sn27 1.3
+csn27 sn27 vss 1f
+rsp28 spl28 sp28 1.3
+csp28 sp28 vss 1f
+rsn28 snl28 sn28 1.3
+csn28 sn28 vss 1f
+rsp29 spl29 sp29 1.3
+csp29 sp29 vss 1f
+rsn29 snl29 sn29 1.3
+csn29 sn29 vss 1f
+rsp30 spl30 sp30 1.3
+csp30 sp30 vss 1f
+rsn30 snl30 sn30 1.3
+csn30 sn30 vss 1f
+rsp31 spl31 sp31 1.3
+csp31 sp31 vss 1f
+rsn31 snl31 sn31 1.3
+csn31 sn31 vss 1f
+rsp32 spl32 sp32 1.3
+csp32 sp32 vss 1f
+rsn32 snl32 sn32 1.3
+csn32 sn32 vss 1f
+rsp33 spl33 sp33 1.3
+csp33 sp33 vss 1f
+rsn33 snl33 sn33 1.3
+csn33 sn33 vss 1f
+rsp34 spl34 sp34 1.3
+csp34 sp34 vss 1f
+rsn34 snl34 sn34 1.3
+csn34 sn34 vss 1f
 
-* Bias generator; vbp and vbc run over the array as wide metal 3 (about 40 fF each).
+* Bias generator beside the array's left edge, where its vbp and vbc pins are: about 20 um of wide
+* metal 2 each (5 fF); the rails over the array are drawn.
 xbias vdd vss vref vbp vbc lierz_bias
-cvbp vbp vss 40f
-cvbc vbc vss 40f
+cvbp vbp vss 5f
+cvbc vbc vss 5f
 
 * Current-cell and switch array; each cell's outputs are its own pins.
 xarr vdd vss vbp vbc

@@ -44,7 +44,8 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   shorter or smaller switch, or a reduced gate swing (its low level near V_S - |V_th| - 0.1 V, which
   the present plan's "gate swing vss to vdd" rules out). Taken at integration: the switch wells went
   back to vdd, and the excursion fell to 73 to 81 mV (settling bench, tt and ss_hot); still over the
-  50 mV budget, and open in the pending list.
+  50 mV budget, and open in the pending list. (Closed by the crossing level, see "The switch gates
+  crossed too high" below.)
 - **A very low crossing point made the source-node dip worse.**
   - What failed: the first cut's cross-coupled NOR driver crossed at 0.09 V with a 60 ps turn-on edge;
   S dipped 0.34 V.
@@ -123,3 +124,124 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   fine time steps; the deck took 33 minutes at tt alone (22.12 mW). Fix: two runs side by side, each with
   one part on transistors and its own counted rail (benches/power.py): 17 minutes at tt alone, 22.15 mW,
   the DAC's part equal to 0.001 mW and the logic's within 0.03 mW of the single deck.
+
+## Model and mismatch
+
+- **The unit source misses its 1% matching budget (1.10%).** The model bench at tt, 30 fixed-seed samples:
+  sigma(I)/I of one unit, from the 31 MSB cells of each sample, averages 1.10% (0.79 to 1.51% a sample);
+  INL and DNL still pass (worst 0.34 and 0.13 LSB). Cause: W*L = 11 um^2 sits on the budget's edge. The
+  kit's pfet_01v8 gives 5.856 mV*um / sqrt(11 um^2) = 1.77 mV of V_th spread a unit, and the source runs
+  at g_m/I = 5.9 /V (1.85 mS at 314 uA in an 8I cell, tt), so 1.04% is expected before any sampling.
+  Fix, open in the cell: about 14 um^2 a unit at the same W/L (W = 12.5 um, L = 1.13 um, 0.92%), which
+  keeps V_ov and headroom and adds 28% of gate capacitance to vbp, so the bias loop's phase margin must
+  be shown again.
+
+## Crossing corners
+
+Figures from `make crossings` (each block's shortest bench at the crossings, schematic), at the corner given.
+
+- **The switch source node moves 100 mV at fs.** The settling bench gives 100.3 mV at fs and 44.3 mV at sf
+  (1.8 V, 27 C), 85 to 86 mV at ff, 1.71 V, 85 C, and 62.8 mV at ss, 1.89 V, 0 C with the resistors low,
+  against the 50 mV budget; the worst locked corner gave 83 mV. Cause, as far as the runs show: the
+  crossing-point driver pulls a switch gate down through one NMOS and up through a series PMOS pair, so
+  fast NMOS with slow PMOS gives a fast turn-on edge and a late turn-off, which the driver's earlier note
+  shows deepens the dip. Fix: none yet; the row is open in the pending list and fs is a candidate corner.
+- **vbc moves 0.59 to 1.53 mV through a full MSB step at every crossing.** The bias-step budget is 0.2 mV;
+  vbp stays within 0.07 to 0.16 mV, and vbc also moves 0.96 mV at tt. Cause not yet found: 1.5 mV on
+  vbc's 9.8 pF is about 15 fC, ten times the 1.5 fC through 31 cascodes' C_gd that its decoupling was
+  sized for. Fix: none yet.
+
+## Switch source excursion and bias step: attempts
+
+Three attempts at the switch source node's excursion (budget 50 mV, the design review's R2), then the bias
+step. A private step deck served for exploration: the whole DAC on the schematic with b and r from PWL
+sources through 300 ohm, the clock through 50 ohm, 2 pF per output, codes 0, 248, 0 in NRZ, and trtol 1 as
+in the co-simulated benches. With the starting blocks it reads 76 mV at tt and 83 mV at ff_cold, where the
+settling bench reads 73 and 83 mV.
+
+- **A raised low level of the switch gates lifted the switch source node instead.**
+  - What failed: with the crossing-point driver's NMOS pull-downs returned to a 0.1 V rail instead of vss
+  (an ideal source, to bound what a generated rail could give), the step deck at tt read 65 mV, but the
+  static node rose from 0.900 to 0.983 V. At ss_cold_rlow (DC run of one cell) it rose from 1.012 to
+  1.095 V, which takes 68 mV off the cascode's 55 mV out of triode. Switches widened to 30 um brought the
+  node back to 1.008 V there, and then it moved 79 mV at tt, with Z_o = 170 kohm and C_o = 15.5 fF at ss_hot
+  (zout deck with the wider cell), under the 175 kohm budget before any drawn wiring. A narrower switch
+  (12 um, gates to vss) fails the same way: 59 mV at tt with the static node at 0.989 V.
+  - Cause: the gate swing that the on switch sees while its channel exists is its overdrive, whatever the
+  low level. The rail lifts the node one for one, and a wider switch that undoes this carries more channel
+  charge and C_o.
+- **Capacitance on the switch source node cost Z_o before it reached 50 mV.**
+  - What failed: a capacitor from the node to vdd in every MSB cell (step deck) gave 62 mV at tt with 20 fF
+  (Z_o 205 kohm at ss_hot), 55 mV at ff_cold with 45 fF (178 kohm, C_o 14.7 fF) and 46 mV at tt with 60 fF
+  (165 kohm).
+  - Cause: the node carries about 146 fF (from the change of Z_o), and the excursion lasts about 100 ps
+  while both switches share the current. Averaging it out would need a time constant several times that, and
+  Z_o falls as 1/C_S: the 175 kohm budget leaves room for 45 fF, which still leaves ff_cold over 50 mV.
+- **The switch gates crossed too high (fixed).**
+  - What failed: the +73 to +83 mV of the settling bench is not a coupled spike. A DC run of one MSB cell
+  with both gates held at one level shows that the node stays where it rests only for a crossing of 0.12 to
+  0.16 V (every corner), and rises 0.83 mV for each mV above. The driver crossed at 0.15 to 0.24 V, so the
+  node rose while the two switches shared the current. The dip in the notes above came with the well on the
+  node and a 60 ps edge; with the wells on vdd the crossing level is what is left.
+  - Fix: a wider turn-on NMOS (xnsp1, xnsn1) in lierz_latch lowers the crossing. At 1.5, 2, 2.5, 2.75, 3 and
+  4 um the step deck at tt gave 76, 46, 30, 25, 21 and 33 mV, the last two mostly a dip; at 3 um the gates
+  crossed at 0.09 V at ss_cold_rlow and the node fell 46 mV there. At 2.5 um the skewed corner fs (1.8 V,
+  27 C) read 47 mV, so 2.75 um was taken: 39 mV at fs, 25 mV at sf. The settling bench with 2.75 um gives
+  23.5, 27.9, 25.3, 30.2 and 37.7 mV at tt, ss_hot, ss_cold, ff_cold and ss_cold_rlow, and settling in
+  0.759, 0.930, 0.895, 0.635 and 0.779 ns. With 20 fF more on every gate net, for the drawn gate wiring, the
+  step deck reads 41, 31 and 27 mV at fs, ff_cold and ss_cold_rlow. The clock pin to gate crossing delay
+  falls from 0.44 to 0.40 ns at ss_hot, and Z_o (233 kohm) and C_o (11.2 fF) do not change.
+- **vbc moved 0.96 mV through an MSB step (budget 0.2 mV).**
+  - What failed: the settling bench at tt showed a spike of under 1 ns right after the step. With the
+  crossing fixed it was still 0.27 mV at tt and 0.35 mV at ff_cold (settling bench, 2.5 um driver), and
+  about 0.7 mV at ss_cold_rlow (step deck).
+  - Cause: the 31 switch source nodes move together, and the cascodes' gate-drain capacitance couples about
+  13 uV of vbc per mV of the node at tt and 18 to 22 uV at ss_cold_rlow, against 9.8 pF of MIM (8.6 pF at
+  the low capacitor corner).
+  - Fix: a pfet_01v8 gate from vbc to vdd in lierz_bias, 480 um by 10 um (4800 um^2, 32 pF at tt, 28 pF at
+  ss), which holds 3.3 times the MIM's capacitance per area; as MIM the same would take about 15,000 um^2.
+  The settling bench gives 0.055, 0.071, 0.065, 0.067 and 0.161 mV at tt, ss_hot, ss_cold, ff_cold and
+  ss_cold_rlow (vbp 0.109 mV there). Phase margin stays 71.3 to 75.4 deg; start-up takes 0.20 to 0.88 us
+  (0.32 us at most before, worst at ss_hot), inside the 1 us budget, since the sink of the vbc branch now
+  discharges 42 pF.
+
+## Drawn array
+
+Figures from signoff/lierz_array.toml and from private runs of the extracted array, at tt unless given.
+
+- **Metal 1 strips ended at the vdd tracks' vias.** KLayout's via.4a and via.5a and Magic's via.5a rules
+  flagged 496 vias at the ends of the grid's source and drain strips. Cause: the strips' metal 1 followed
+  the mcon row, which sits 160 nm inside the licon row, so it ended 10 nm past the vias of the vdd tracks at
+  both ends of a column. Fix: the metal 1 of every contacted strip spans the licon row plus 80 nm.
+- **The first drawing fed the unit sources' 10 mA from one side.**
+  - What failed: an RC extraction of the array (private, Magic, DC run of bias and array with every cell
+  to o1) gave 26.4 uA a unit against 39.0 uA with capacitance only, MSB cells spread from -0.11 to +1.01%
+  and LSB cells 0.8 to 1.8% low.
+  - Cause: the sources reached the only vdd pin, on the left edge, through eleven 0.26 um metal 1 rails of
+  215 um, about 47 mV from end to end by hand; the extraction that signoff simulates carries no resistance,
+  so no bench showed it.
+  - Fix: every source row and tap row is a 0.68 um rail across the grid, fed from metal 2 bars and vdd pins
+  at both sides: 36.5 uA, MSB cells -0.04 to +0.27%. What is left is mostly the p+ contacts (585 ohm each
+  in Magic's deck, which also places each device's source at one point of its diffusion). By hand the 31
+  contacts of a shared source strip drop 1.5 mV and the rails 1.7 mV on average, about 2% of the unit
+  current, which the bias generator's replica does not see.
+- **The common centroid left quadratic gradients in the MSB cells.**
+  - What failed: in the RC run above the MSB cells still spread 0.31% under the vdd bow at the centre.
+  - Cause: the assignment ranked each cell's units outward in two bands of columns and inward in the other
+  two, which balances distance ranks, not moments: over the half extents, the cells' mean x^2 ran from
+  0.36 to 0.68 and their mean xy from -0.15 to 0.44.
+  - Fix: a swap search between cells that evens out x^2, y^2 and xy in um (x^2 0.378 to 0.404, xy -0.023
+  to 0.036); the RC run gives -0.05 to +0.02%.
+
+## Drawn array in the whole circuit
+
+- **The switch source node dipped 89 mV at tt on the extracted array.** The settling bench with the first
+  drawing gave 89 mV at tt and vbc moved 0.51 mV, where the schematic with the same driver gave 23.5 mV and
+  0.055 mV. Cause: the drawn sp and sn lines of a cell ran side by side on metal 4 for 77 um, 5.0 fF from
+  each other (and 1.7 fF to the next cell's line), of 16.6 fF of wiring on each. As sp fell, it dragged sn
+  0.13 V below vss and held the old switch on, so the gates crossed near 0 V and both switches carried the
+  current together. Retuning the crossing-point driver did not reach the budget: with the pull-up pair at 12
+  or 16 um and the turn-on NMOS at 2 to 2.75 um the settling bench at tt gave 63 to 102 mV. Fix: each gate
+  line jogs out to a quarter of the slot and a vss line on metal 4, tied to the metal 3 shield, runs
+  between every two gate lines: 20 mV at tt and vbc 0.14 mV, with the driver unchanged (settling bench,
+  extracted array).
