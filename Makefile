@@ -1,15 +1,9 @@
-# Lierz: builds from source into build/. `make` builds everything below.
+# Lierz, built from source into build/
 
 .PHONY: all
-all: logic
+all: logic layout
 
-# ---------------------------------------------------------------------------------------------------
-# Logic: rtl/lierz_logic.sv synthesised onto sky130_fd_sc_hd, its co-simulation programs for the
-# benches (benches/logic.inc), its transistor-level netlist for the power bench, and its Icarus bench.
-#   make logic          netlist, co-simulation programs, transistor netlist
-#   make logic-bench    self-checking Icarus bench of the RTL and of the netlist against
-#                       benches/lierz_ref.py; prints failures = N and unknown_outputs = N
-# ---------------------------------------------------------------------------------------------------
+# logic: netlist, co-simulation programs, transistor netlist for the power bench
 PDK_ROOT   ?= /opt/pdk
 HD         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB     := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -91,13 +85,7 @@ logic-bench: $(CASES:%=$(LOGIC)/tb_rtl_%.vvp) $(CASES:%=$(LOGIC)/tb_gate_%.vvp) 
              $(LOGIC)/tb_reset_rtl.vvp $(LOGIC)/tb_reset_gate.vvp benches/logic_bench.py benches/lierz_ref.py
 	python3 benches/logic_bench.py
 
-# ---------------------------------------------------------------------------------------------------
-# Sign-off and the main job.
-#   make test     the project's tests: signoff run on every configuration in signoff/, then the list
-#                 of what is still open (signoff/pending); fails when sign-off fails
-#   make sfdr     the main job: the 60.55 MHz tone at typical through the whole circuit, printing
-#                 SFDR and drawing its spectrum into doc/spectrum_tt.png
-# ---------------------------------------------------------------------------------------------------
+# sign-off; the main job
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SFDR_RUN := build/signoff/lierz.sim.sfdr/spec/sfdr/tt
 
@@ -115,14 +103,14 @@ test: all model-test spectrum-test
 sfdr: all
 	signoff sim signoff/lierz.toml sfdr --corner tt
 	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 54.0037e-9 --png doc/spectrum_tt.png \
-	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (schematic)"
+	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (extracted array)"
 
-# model bench tests, a few seconds
+# model bench tests
 .PHONY: model-test
 model-test:
 	python3 tests/model_test.py
 
-# spectrum script's known-answer tests, seconds; crossing corners, once, outside CI
+# spectrum tests; the crossing corners, outside CI
 .PHONY: spectrum-test crossings
 spectrum-test:
 	python3 tests/spectrum_test.py
@@ -130,10 +118,8 @@ spectrum-test:
 crossings: all
 	python3 benches/crossings.py --jobs 3
 
-# Drawn array: the GDS that signoff/lierz_array.toml checks (a second, always remade), and its
-# picture in doc/.
+# drawn array, always remade (a second), and its picture
 .PHONY: layout layout-png
-all: layout
 layout:
 	mkdir -p build/gds
 	python3 layout/lierz_array.py build/gds/lierz_array.gds

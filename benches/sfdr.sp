@@ -39,6 +39,9 @@ xlogic vdd vss ckl
 + lierz_logic_sfdr tdl=0.45n
 
 .save v(outp) v(outn)
+* ngspice drops trtol to 1 where XSPICE parts are; xtrtol 2 takes 15% less CPU time with the same
+* figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its excursion 3 mV.
+.option xtrtol=2
 .tran 50p 567n
 .control
 set num_threads=1
