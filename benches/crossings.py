@@ -165,8 +165,9 @@ def write_results(folder):
     tree = folder / "tree.txt"
     if tree.exists():
         lines.append(tree.read_text().strip())
-    lines += ["Each bench at each corner is one `signoff sim` of the generated configuration beside this file, on the",
-              "schematic, at most three at once. Limits and verdicts are signoff's own, from its summary; a row",
+    lines += ["Each bench at each corner is one `signoff sim` of the generated configuration beside this file, with",
+              "the array's extracted netlist and the other blocks' schematics, at most three at once. Limits and",
+              "verdicts are signoff's own, from its summary (it says 'schematic' of every run of kind models); a row",
               "that CI holds at fewer corners (zout, at ss_hot) is judged here at each crossing.", "",
               "| corner | process | vdd (V) | temp (C) | resistors |", "|---|---|---|---|---|"]
     lines += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c['res'] or 'typical'} |"

@@ -97,9 +97,9 @@ xns vbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * capacitance couples that into vbc, most at ss_cold_rlow (about 0.7 mV there with the MIM alone).
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcbc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xmbc vdd vbc vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=10 nf=48 ad=68.7 as=68.7 pd=504 ps=504
-* ^ 4800 um^2, 32 pF at tt, 28 pF at ss; inverted at every corner (V_SG >= 1.09 V); an MSB step
-*   then moves vbc by at most 0.16 mV
+xmbc vdd vbc vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=10 nf=60 ad=85.8 as=85.8 pd=630 ps=630
+* ^ 6000 um^2, 40 pF at tt, 35 pF at ss; inverted at every corner (V_SG >= 1.09 V); 4800 um^2 let an
+*   MSB step move vbc 0.22 mV at ss_cold_rlow on the extracted array
 .ends lierz_bias_core
 
 .subckt lierz_bias vdd vss vref vbp vbc

@@ -81,8 +81,9 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   "unknown" on each edge, and 0->x and x->1 are both posedges. Fix: in_low = in_high = vdd/2.
 - **Two d_cosim (ivlng) instances in one deck crash ngspice** (segmentation fault; with different programs,
   an assertion in libvvp's VPI; with a renamed copy of libvvp.so, an assertion in its code space). Cause:
-  libvvp holds one simulation a process. Fix: one co-simulated logic a deck; the early and the late logic
-  of the function bench are one logic whose outputs pass two digital delays (lierz_logic2_CASE).
+  libvvp holds one simulation a process. Fix: one co-simulated logic a deck. The function bench first ran
+  one logic whose outputs passed two delays into two DACs; it now runs the early and the late end of the
+  window as two one-DAC decks side by side, which takes less CPU time.
 - **One output driver of the late DAC floated (node lr1 singular).** Cause: the kit defines a global
   .param rl1; a subcircuit port named rl1, passed on to an instance inside the subcircuit, became its value.
   Fix: the two-DAC ports are eb/er/lb/lr; every node name of the include and of the transistor netlist was
@@ -132,24 +133,27 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   INL and DNL still pass (worst 0.34 and 0.13 LSB). Cause: W*L = 11 um^2 sits on the budget's edge. The
   kit's pfet_01v8 gives 5.856 mV*um / sqrt(11 um^2) = 1.77 mV of V_th spread a unit, and the source runs
   at g_m/I = 5.9 /V (1.85 mS at 314 uA in an 8I cell, tt), so 1.04% is expected before any sampling.
-  Fix, open in the cell: about 14 um^2 a unit at the same W/L (W = 12.5 um, L = 1.13 um, 0.92%), which
-  keeps V_ov and headroom and adds 28% of gate capacitance to vbp, so the bias loop's phase margin must
-  be shown again.
+  Fix: 14.1 um^2 a unit at the same W/L (W = 12.5 um, L = 1.13 um), which keeps V_ov and headroom; the
+  bias replica follows. On the extracted array the model bench gives 0.93% (mean of the 30 samples), INL
+  0.22 LSB and DNL 0.12 LSB at worst, and the bias loop 76 deg of phase margin at tt with the 28% more gate
+  capacitance on vbp.
 
 ## Crossing corners
 
-Figures from `make crossings` (each block's shortest bench at the crossings, schematic), at the corner given.
+Figures from the first `make crossings` (each block's shortest bench at the crossings, schematic), at the
+corner given.
 
 - **The switch source node moves 100 mV at fs.** The settling bench gives 100.3 mV at fs and 44.3 mV at sf
   (1.8 V, 27 C), 85 to 86 mV at ff, 1.71 V, 85 C, and 62.8 mV at ss, 1.89 V, 0 C with the resistors low,
   against the 50 mV budget; the worst locked corner gave 83 mV. Cause, as far as the runs show: the
   crossing-point driver pulls a switch gate down through one NMOS and up through a series PMOS pair, so
   fast NMOS with slow PMOS gives a fast turn-on edge and a late turn-off, which the driver's earlier note
-  shows deepens the dip. Fix: none yet; the row is open in the pending list and fs is a candidate corner.
+  shows deepens the dip. Fix: the crossing level, not the edge speed, was the cause, and a wider turn-on
+  NMOS lowered it (the attempts below); the crossings were run again on the final design (README).
 - **vbc moves 0.59 to 1.53 mV through a full MSB step at every crossing.** The bias-step budget is 0.2 mV;
   vbp stays within 0.07 to 0.16 mV, and vbc also moves 0.96 mV at tt. Cause not yet found: 1.5 mV on
   vbc's 9.8 pF is about 15 fC, ten times the 1.5 fC through 31 cascodes' C_gd that its decoupling was
-  sized for. Fix: none yet.
+  sized for. Fix: a 32 pF MOS capacitor on vbc (below).
 
 ## Switch source excursion and bias step: attempts
 
@@ -200,6 +204,10 @@ settling bench reads 73 and 83 mV.
   the low capacitor corner).
   - Fix: a pfet_01v8 gate from vbc to vdd in lierz_bias, 480 um by 10 um (4800 um^2, 32 pF at tt, 28 pF at
   ss), which holds 3.3 times the MIM's capacitance per area; as MIM the same would take about 15,000 um^2.
+  On the extracted array the same capacitor left 0.22 mV at ss_cold_rlow (settling bench), so it grew to
+  600 um by 10 um (6000 um^2, 40 pF at tt): 0.12 mV at tt and 0.19 mV at ss_cold_rlow. Start-up then takes
+  1.06 us at ss_hot, over the plan's 1 us budget and inside the 2 us limit, since the vbc branch's 32 uA
+  sink discharges the capacitor from vdd.
   The settling bench gives 0.055, 0.071, 0.065, 0.067 and 0.161 mV at tt, ss_hot, ss_cold, ff_cold and
   ss_cold_rlow (vbp 0.109 mV there). Phase margin stays 71.3 to 75.4 deg; start-up takes 0.20 to 0.88 us
   (0.32 us at most before, worst at ss_hot), inside the 1 us budget, since the sink of the vbc branch now
