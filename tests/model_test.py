@@ -118,7 +118,9 @@ class ModelWords(unittest.TestCase):
 
     def test_levels_of_equal_currents(self):
         # (D - 127) 2 I R_L in the data phase, 0 in the zero phase in DRRZ
-        levels = model.model_levels(nominal(), BUILD / "words")
+        folder = BUILD / "equal"
+        folder.mkdir(parents=True, exist_ok=True)
+        levels = model.model_levels(nominal(), folder)
         for code, (data, zero_drrz, zero_nrz) in enumerate(levels):
             self.assertAlmostEqual(data, (code - 127) * 2 * UNIT * R_L, delta=1e-12)
             self.assertAlmostEqual(zero_drrz, 0, delta=1e-12)
