@@ -1,7 +1,7 @@
 Lierz fullscale: differential full scale, code 255 less code 0, settled data phase, DRRZ
-* The architecture, section Benches. Case tests/cases/fullscale.txt (reset, 127 x 3, 255 x 8, 0 x 8,
-* 127 x 2): data phases 6 to 13 show 255 and 14 to 21 show 0 (benches/lierz_ref.py). The settled level
-* of each is the mean over the last 0.3 ns of its last data phase: cycle 13 and cycle 21, whose clock
+* The architecture, section Benches. Case tests/cases/fullscale.txt (reset, 127 x 3, 255 x 4, 0 x 4,
+* 127 x 2): data phases 6 to 9 show 255 and 10 to 13 show 0 (benches/lierz_ref.py). The settled level
+* of each is the mean over the last 0.3 ns of its last data phase: cycle 9 and cycle 13, whose clock
 * pin falls through 50% at 4.0537 + 4n ns (first rise at 2.0037 ns, 100 ps edges).
 .include ../spice/lierz_dac.spice
 .include logic.inc
@@ -35,13 +35,15 @@ xlogic vdd vss ckl
 + lierz_logic_fullscale tdl=0.45n
 
 .save v(outp) v(outn)
-.tran 50p 92n
+* xtrtol 2, as in the sfdr deck (the README gives the comparison)
+.option xtrtol=2
+.tran 50p 57n
 .control
 set num_threads=1
 run
 let vd = v(outp) - v(outn)
-meas tran v255 avg vd from=55.7537n to=56.0537n
-meas tran v0 avg vd from=87.7537n to=88.0537n
+meas tran v255 avg vd from=39.7537n to=40.0537n
+meas tran v0 avg vd from=55.7537n to=56.0537n
 let vfs = v255 - v0
 echo "vfs_vpp = $&vfs"
 shell python3 $ROOT/benches/cpu_time.py

@@ -35,6 +35,8 @@ xlogic vdrv vss ckl
 + lierz_logic_sfdr tdl=0.45n
 
 .save v(vdd) i(vsup)
+* xtrtol 2, as in the sfdr deck (the README gives the comparison)
+.option xtrtol=2
 .tran 50p 154.2n
 .control
 set num_threads=1

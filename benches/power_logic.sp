@@ -172,6 +172,8 @@ cr34 r34 vss 16f
 xplay vdrv vss ckl d0 d1 d2 d3 d4 d5 d6 d7 mode rst_n lierz_player_sfdr
 
 .save v(vddl) i(vlog)
+* xtrtol 2, as in the sfdr deck (the README gives the comparison)
+.option xtrtol=2
 .tran 50p 154.2n
 .control
 set num_threads=1

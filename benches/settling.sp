@@ -1,7 +1,7 @@
 Lierz settling: full MSB step 0 -> 248 -> 0 in NRZ, each code held 25 cycles
 * The architecture, section Benches, with the design review's R2 and R4. Case tests/cases/settling.txt
-* (NRZ from the start: reset, 0 x 10, 248 x 25, 0 x 25, 127 x 2): 0 is shown through cycle 12, 248 from
-* cycle 13 to 37, 0 from 38 to 62 (benches/lierz_ref.py). Post benches/settling.py: for each step, the last
+* (NRZ from the start: reset, 0 x 6, 248 x 25, 0 x 25, 127 x 2): 0 is shown through cycle 8, 248 from
+* cycle 9 to 33, 0 from 34 to 58 (benches/lierz_ref.py). Post benches/settling.py: for each step, the last
 * exit from +-0.5 LSB of the new code's held level (the mean over the last 0.3 ns of the data half of its
 * hold's last cycle), searched from the clock pin's 50% rising crossing to the next falling one (2.0 if
 * it never settles there); worst of both steps. For MSB cells 0, 15 and 30 it also prints the switch
@@ -41,7 +41,7 @@ xlogic vdd vss ckl
 
 .save v(outp) v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0_s) v(xdac.xarr.xc15_s) v(xdac.xarr.xc30_s)
 + @r.xdac.ro1_0[i] @r.xdac.ro2_0[i] @r.xdac.ro1_15[i] @r.xdac.ro2_15[i] @r.xdac.ro1_30[i] @r.xdac.ro2_30[i]
-.tran 50p 255n
+.tran 50p 239n
 .control
 set num_threads=1
 run
