@@ -1,7 +1,7 @@
 # Lierz, built from source into build/
 
 .PHONY: all
-all: logic layout
+all: logic layout extracted
 
 # logic: netlist, co-simulation programs, transistor netlist for the power bench
 PDK_ROOT   ?= /opt/pdk
@@ -123,6 +123,12 @@ crossings: all
 layout:
 	mkdir -p build/gds
 	python3 layout/lierz_array.py build/gds/lierz_array.gds
+
+# the array's extracted netlist for the whole-circuit benches, without its shorted dummies
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/lierz_array.toml lierz_array
+	python3 layout/lean_netlist.py build/extracted/lierz_array.spice build/extracted/lierz_array_lean.spice
 
 layout-png: layout
 	klayout -zz -r layout/plot_array.py -rd gds=build/gds/lierz_array.gds -rd png=doc/lierz_array.png

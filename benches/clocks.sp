@@ -364,4 +364,11 @@ xdac vdd 0 vref clk
 .meas tran duty_pct param='(ckf0-ckr0)/(tper_r3-ckr0)*100'
 .meas tran clk_to_ckl_ps param='(t_ckl_r-t_clk_r)*1e12'
 
+.control
+set num_threads=1
+run
+shell python3 $ROOT/benches/cpu_time.py
+quit
+.endc
+
 .end

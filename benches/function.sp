@@ -36,7 +36,7 @@ xlogic vdd vss ckl
 
 .save v(outp) v(outn) v(xdac.ck0) v(b0) v(r0) v(xdac.ck15) v(b15) v(r15) v(xdac.ck33) v(b33) v(r33)
 * ngspice drops trtol to 1 where XSPICE parts are; xtrtol 2 takes 15% less CPU time with the same
-* figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its excursion 3 mV.
+* figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its bias step 13%.
 .option xtrtol=2
 .tran 50p 187n
 .control

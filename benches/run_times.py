@@ -5,7 +5,9 @@ CPU time: the lines `ngspice cpu time: X s` that each deck writes at its end (be
 up over every log of a run folder (a command bench runs several decks). A run folder without such a line
 counts its wall time instead and is marked with *: for a single-threaded run on an idle core the two
 agree, under load the wall time is the larger. Wall time: from the deck or command that signoff wrote to
-the last log written there.
+the last log written there. Each deck's CPU time is also held to the architecture's CI-time budget (section
+Budgets): sfdr 15 minutes a corner, 1 minute a model sample, 5 minutes any other deck; the decks over it are
+listed.
 Usage: python3 benches/run_times.py build/signoff/CONFIG [...]
 """
 import os
@@ -14,6 +16,7 @@ import sys
 from pathlib import Path
 
 CPU_LINE = re.compile(r"^ngspice cpu time: ([\d.]+) s$", re.M)
+DECK_BUDGET = {"sfdr": 15.0, "model": 1.0}  # minutes; any other deck 5
 
 
 def folder_times(folder):
@@ -30,7 +33,7 @@ def folder_times(folder):
 def main(argv):
     if not argv:
         sys.exit("usage: run_times.py build/signoff/CONFIG [...]")
-    total_cpu, longest, rows = 0.0, 0.0, []
+    total_cpu, longest, rows, over = 0.0, 0.0, [], []
     for config in argv:
         root = Path(config) / "spec"
         if not root.is_dir():
@@ -48,6 +51,13 @@ def main(argv):
             corners += [corner] if corner not in corners else []
             total_cpu += cpu
             longest = max(longest, wall)
+            budget = DECK_BUDGET.get(bench, 5.0)
+            if bench == "model" or not measured:
+                decks = [(folder.name, cpu)]
+            else:
+                decks = [(str(log.relative_to(folder.parent)), sum(map(float, CPU_LINE.findall(log.read_text(errors="replace")))) / 60)
+                         for log in sorted(folder.rglob("*.log"))]
+            over += [f"{Path(config).name} {bench}/{deck} {minutes:.1f}" for deck, minutes in decks if minutes > budget]
         rows.append((Path(config).name, table, corners))
     for name, table, corners in rows:
         print(f"{name}: CPU minutes (wall minutes) of each run; * marks wall time standing in for CPU time")
@@ -58,6 +68,8 @@ def main(argv):
             print(f"| {bench} | " + " | ".join(cells) + f" | {sum(v[0] for v in row.values()):.1f} |")
     print(f"CPU time of the runs, added up: {total_cpu:.0f} core-minutes (budget 200)")
     print(f"longest single run: {longest:.1f} minutes of wall time")
+    print("decks over their CPU budget (sfdr 15 minutes a corner, a model sample 1, any other deck 5): "
+          + ("; ".join(over) if over else "none"))
 
 
 if __name__ == "__main__":

@@ -41,6 +41,8 @@ xlogic vdd vss ckl
 
 .save v(outp) v(outn) v(xdac.vbp) v(xdac.vbc) v(xdac.xarr.xc0_s) v(xdac.xarr.xc15_s) v(xdac.xarr.xc30_s)
 + @r.xdac.ro1_0[i] @r.xdac.ro2_0[i] @r.xdac.ro1_15[i] @r.xdac.ro2_15[i] @r.xdac.ro1_30[i] @r.xdac.ro2_30[i]
+* trtol stays at the 1 that ngspice takes with XSPICE parts: xtrtol 2 moved the bias step 13% at ff_cold
+* (the README, section Simulation time)
 .tran 50p 239n
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ xlogic vdd vss ckl
 
 .save v(outp) v(outn)
 * ngspice drops trtol to 1 where XSPICE parts are; xtrtol 2 takes 15% less CPU time with the same
-* figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its excursion 3 mV.
+* figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its bias step 13%.
 .option xtrtol=2
 .tran 50p 567n
 .control

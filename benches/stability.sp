@@ -165,6 +165,7 @@ ro1_34 o1_34 outp 1
 ro2_34 o2_34 outn 1
 xload outp outn 0 lierz_load
 .control
+set num_threads=1
 save fb fbi
 ac dec 40 1e3 1e9
 let tlg = -v(fb)/v(fbi)

@@ -184,6 +184,7 @@ xq13 q13 q14 sky130_fd_pr__res_generic_po w=3.2 l=52.2
 xq14 q14 q15 sky130_fd_pr__res_generic_po w=3.2 l=52.2
 xq15 q15 0 sky130_fd_pr__res_generic_po w=3.2 l=52.2
 .control
+set num_threads=1
 save vm1#branch vm2#branch rp vr0
 * run 1: 1 us ramp
 tran 1n 4u 0 4n uic

@@ -275,6 +275,7 @@ csn34 sn34 0 1f
 vo1_34 o1_34 0 0.125
 vo2_34 o2_34 0 0.125
 .control
+set num_threads=1
 save vo1_15#branch vg15#branch
 op
 ac lin 1 60.55e6 60.55e6

@@ -29,7 +29,8 @@ are in the README's results, from the run named there.
        the switch source node jumps and the cell currents move for hundreds of ns.
      - high
      - Cross-coupled NOR crossing-point driver whose turn-on NMOS (2.75 um) puts the gates' crossing
-       where the switch source node stays at rest; 32 pF MOS capacitor on vbc.
+       where the switch source node stays at rest; a vss line between the drawn sp and sn lines, whose
+       coupling dragged that crossing down; 40 pF MOS capacitor on vbc.
      - Settling bench, project rows switch_source_excursion (50 mV), cell_charge and bias_step
        (0.2 mV), every corner; make crossings.
    * - R3
@@ -104,10 +105,9 @@ are in the README's results, from the run named there.
      - The landed run's CPU time added up to about 247 core-minutes: 124 minutes of wall time on a
        2-core machine, over CI's 120.
      - high
-     - KLU for every simulation; the function bench as two one-DAC runs side by side; 10 cycles
-       instead of 27 before the first settling step and the sfdr record from cycle 13, both shown
-       to carry no information; a step-control setting only where every figure holds (xtrtol was
-       not taken).
+     - KLU for every simulation; xtrtol 2 in the decks where every figure holds (sfdr, function,
+       fullscale, power; not settling); the function bench as two one-DAC runs side by side; shorter
+       holds and lead-ins shown to carry no information (README, Simulation time).
      - make test prints each run's CPU time and the sum, against 200 core-minutes.
    * - D2
      - 49 dfstp_1 flip-flops (1.15 ns clock to output in the slow library) leave b about 1.5 ns
@@ -134,7 +134,7 @@ are in the README's results, from the run named there.
        would load the latch.
      - high
      - Cascodes and switches in one row against the o edge, each o pin on its switch drains; gate
-       nets on metal 4 over a metal 3 shield.
+       nets on metal 4 over a metal 3 shield, a vss line between every two.
      - signoff/lierz_array.toml: rows zout, output_capacitance (15 fF) and gate_load on the extracted
        array; settling bench on the extracted gate load.
    * - D6

@@ -5,8 +5,8 @@
 *   ck high (data phase): transparent to b; ck low (zero phase): transparent to r.
 *   b = 1 (or r = 1) gives sp low and sn high: the PMOS switch to o1 conducts.
 *   sp and sn swing vss to vdd; each drives one switch gate of its cell (the MSB switch,
-*   pfet_01v8_lvt 18 um x 0.35 um, its well on vdd, about 50 fF) over
-*   about 2.5 ohm and 2 fF of wire.
+*   pfet_01v8_lvt 18 um x 0.35 um, its well on vdd) over about 10 um of wire to the array's
+*   edge and the array's drawn gate line.
 *
 * Four stages from the clock pin to the switch gate (the architecture, section Budgets): the pin
 * stage and the ck/ckb split are lierz_clkbuf's; here
@@ -71,12 +71,14 @@ xpyr2 y   ck  pyr vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.315 pd=
 xnyr2 y   ckb nyr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.158 pd=3.58 ps=0.21
 xnyr1 nyr rb  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.158 as=0.435 pd=0.21 ps=3.58
 
-* Crossing-point driver, sp = NOR(y, sn) and sn = NOR(x, sp), into about 55 fF of switch gate
-* and wire each.
+* Crossing-point driver, sp = NOR(y, sn) and sn = NOR(x, sp), into a switch gate and about 16 fF
+* of drawn wiring each.
 *   xnsp1/xnsn1 (2.75 um): the turn-on edge, about 70 ps 10-90 into that load at typical. Its
 *     width sets the crossing: at 1.5 um the gates crossed at 0.15 to 0.24 V and the switch
 *     source node rose 36 to 83 mV at an MSB step; at 3 um they crossed at 0.09 V at ss_cold_rlow
-*     and it fell 46 mV there. At 2.75 um it moves 24 to 38 mV over the five corners.
+*     and it fell 46 mV there. At 2.75 um it moves 18 to 28 mV over the five corners on the
+*     extracted array, whose sp and sn lines need a vss line between them: their 5 fF of coupling
+*     held the old gate below vss as the new one fell, and the node dipped 89 mV.
 *   xnsp2/xnsn2 (1 um, cross): holds the other gate low until this one has fallen below its
 *     threshold; the crossing moves little with its width (2 um: 5 mV lower at typical).
 *   xpsp1,2/xpsn1,2 (8 um pair): the turn-off edge, about 105 ps 10-90 at typical; it starts
