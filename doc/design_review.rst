@@ -107,8 +107,10 @@ are in the README's results, from the run named there.
      - high
      - KLU for every simulation; xtrtol 2 in the decks where every figure holds (sfdr, function,
        fullscale, power; not settling); the function bench as two one-DAC runs side by side; shorter
-       holds and lead-ins shown to carry no information (README, Simulation time).
-     - make test prints each run's CPU time and the sum, against 200 core-minutes.
+       holds and lead-ins shown to carry no information; the array simulated without its shorted
+       dummies (README, Simulation time).
+     - make test prints each run's CPU time, the decks over their budget and the sum, against 200
+       core-minutes: 162 in run D; pending deck_time.
    * - D2
      - 49 dfstp_1 flip-flops (1.15 ns clock to output in the slow library) leave b about 1.5 ns
        after ck at the flow's slow corner, past the window.

@@ -33,137 +33,260 @@ SystemVerilog, synthesised onto sky130_fd_sc_hd and co-simulated with the transi
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire
-loads; nothing is drawn or extracted yet), simulated by ngspice through `signoff`. Run A is this landing's
-CI, `.ci/run` on a clean clone with an empty HOME (`make test`, that is `signoff run signoff/lierz.toml`;
-2026-12-22; verdict SIGNOFF OPEN, every miss on the pending list). Corners: tt (1.8 V, 27 C); ss_hot (ss,
-1.71 V, 85 C, resistors and capacitors high); ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C,
-low); and the project's ss_cold_rlow (ss, 1.71 V, 0 C, low). "Worst" is the worst corner's figure; the
-range spans every corner the row runs at.
+Run D is `.ci/run` on a clean clone of commit 801aa60 with an empty HOME (2026-12-23; verdict SIGNOFF
+OPEN, every failure on the pending list). In it every bench simulates the array's extracted netlist
+(capacitance only, from `layout/lierz_array.py`) with the other blocks' hand-written schematics, which
+carry junction areas and estimated wire loads; signoff's own table calls every row of this kind of
+configuration "schematic". The model rows run the real-number model on cell currents from the same
+extracted array. Corners: tt (1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high);
+ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); the project's ss_cold_rlow (ss, 1.71 V,
+0 C, low). "Worst" is the worst corner's figure.
 
-| row | limit | worst | corner | range over corners | source | run | state |
-|---|---|---|---|---|---|---|---|
-| SFDR, 60.55 MHz, DRRZ, whole circuit and logic | >= 48 dBc | 60.57 dBc | ss_hot | 60.57 to 60.85 | schematic | A | met |
-| MSB cell output impedance at 60.55 MHz, mid-swing | >= 100 kohm | 233 kohm | ss_hot | (ss_hot only) | schematic | A | met (the row asks for the extracted array: pending) |
-| INL, untrimmed, mismatch samples | <= 0.5 LSB | | | | model | | not built (pending: model) |
-| DNL, untrimmed, mismatch samples | <= 0.3 LSB | | | | model | | not built (pending: model) |
-| differential full scale | 0.45 to 0.55 V | 0.4954 V | ss_cold_rlow | 0.4954 to 0.4982 | schematic | A | met |
-| full MSB step settles to 0.5 LSB, from the clock pin | <= 1.2 ns | 0.929 ns | ss_hot | 0.641 to 0.929 | schematic | A | met |
-| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.15 mW (DAC 20.85, logic 1.30) | tt | (tt only) | schematic | A | met |
-| model SFDR against the transistors | <= 3 dB | | tt | | model | | not built (pending: model) |
-| model SFDR (stretch) | >= 54 dBc | | | | model | | not built (pending: model) |
-| DRRZ over NRZ, model (stretch) | >= 6 dB | | | | model | | not built (pending: model) |
-| function at tt: every half period within the ideal line, DRRZ and NRZ, both window ends | <= 0.5 LSB | 0.017 LSB | tt | | schematic | A | met |
-| function at every corner | <= 0.5 LSB | 0.036 LSB | ss_cold_rlow | 0.014 to 0.036 | schematic | A | met |
-| phase margin of the bias loop | >= 60 deg | 71.3 deg | ss_cold | 71.3 to 75.3 | schematic | A | met |
-| start-up, 1 us and 100 us ramps from 0 V | <= 2 us | 0.32 us | ss_hot | 0 to 0.32 | schematic | A | met |
-| logic bench: mismatches against the reference model | 0 | 0 | | | RTL and synthesised netlist, Icarus | A | met |
-| logic: unknown output bits after reset | 0 | 0 | | | RTL and synthesised netlist, Icarus | A | met |
-| flow: routing and antenna violations | 0 | | | | | | not built (pending: flow) |
-| flow: worst slack, slow and fast, 5% derate | >= 0 ns | | | | | | not built (pending: flow) |
-| project: switch source node excursion, MSB step (R2) | <= 50 mV | 82.8 mV | ff_cold | 36.0 to 82.8 | schematic | A | missed at tt, ss_hot, ff_cold (pending) |
-| project: least cell current through an MSB step (R2) | >= 90 % | 95.6 % | ss_hot | 95.6 to 97.3 | schematic | A | met |
-| project: ck/ckb skew at the latches | <= 10 ps | 4.74 ps | ss_hot | 2.13 to 4.74 | schematic | A | met |
-| project: ck duty cycle at a latch | 48 to 52 % | 50.13 % | ss_cold | 49.99 to 50.13 | schematic | A | met |
+| row | limit | worst | corner | range over corners | source | state |
+|---|---|---|---|---|---|---|
+| SFDR, 60.55 MHz, DRRZ, whole circuit and logic | >= 48 dBc | 60.81 dBc | ss_cold_rlow | 60.81 to 61.18 | extracted array | met |
+| MSB cell output impedance at 60.55 MHz, mid-swing | >= 100 kohm | 183.2 kohm | ss_hot | (ss_hot only) | extracted array | met |
+| INL, untrimmed, 30 mismatch samples | <= 0.5 LSB | 0.215 LSB | tt, sample 28 | 0.072 to 0.215 | model on extracted-array currents | met |
+| DNL, untrimmed, 30 mismatch samples | <= 0.3 LSB | 0.118 LSB | tt, sample 6 | 0.045 to 0.118 | model on extracted-array currents | met |
+| differential full scale | 0.45 to 0.55 V | 0.4949 V | ss_cold_rlow | 0.4949 to 0.4976 | extracted array | met |
+| full MSB step settles to 0.5 LSB, from the clock pin | <= 1.2 ns | 0.942 ns | ss_hot | 0.647 to 0.942 | extracted array | met |
+| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.70 mW (DAC 21.40, logic 1.30) | tt | (tt only) | extracted array | met |
+| model SFDR against the transistors | <= 3 dB | | tt | | model | not built (pending: model) |
+| model SFDR (stretch) | >= 54 dBc | | | | model | not built (pending: model) |
+| DRRZ over NRZ, model (stretch) | >= 6 dB | | | | model | not built (pending: model) |
+| function at tt, both window ends, DRRZ and NRZ | <= 0.5 LSB | 0.0177 LSB | tt | | extracted array | met |
+| function at every corner | <= 0.5 LSB | 0.0329 LSB | ss_cold_rlow | 0.0154 to 0.0329 | extracted array | met |
+| phase margin of the bias loop | >= 60 deg | 75.1 deg | ss_cold | 75.1 to 78.5 | extracted array | met |
+| start-up, 1 us and 100 us ramps from 0 V | <= 2 us | 1.06 us | ss_hot | 0.28 to 1.06 | extracted array | met |
+| logic bench: mismatches against the reference model | 0 | 0 | | | RTL and netlist, Icarus | met |
+| logic: unknown output bits after reset | 0 | 0 | | | RTL and netlist, Icarus | met |
+| flow: routing and antenna violations | 0 | | | | | not built (pending: flow) |
+| flow: worst slack, slow and fast, 5% derate | >= 0 ns | | | | | not built (pending: flow) |
+| project: switch source node excursion, MSB step | <= 50 mV | 27.7 mV | ss_cold_rlow | 17.8 to 27.7 | extracted array | met |
+| project: charge a cell fails to deliver through the hand-over | <= 4.7 fC | 0.226 fC | ss_cold_rlow | 0.114 to 0.226 | extracted array | met |
+| project: vbp and vbc movement through an MSB step | <= 0.2 mV | 0.187 mV | ss_cold_rlow | 0.099 to 0.187 | extracted array | met |
+| project: ck/ckb skew at the latches | <= 10 ps | 4.70 ps | ss_hot | 2.10 to 4.70 | extracted array | met |
+| project: ck duty cycle at a latch | 48 to 52 % | 50.13 % | ss_cold | 49.99 to 50.13 | extracted array | met |
+| project: sigma(I)/I of one unit source, mean of 30 samples | <= 1 % | 0.954 % | tt | | extracted array | met |
+| project (array): MSB cell output capacitance | <= 15 fF | 14.31 fF | ss_hot | 14.14 to 14.31 | extracted array | met |
+| project (array): load on an MSB cell's gate latch | <= 60 fF | 28.9 fF | ss_hot | 28.8 to 28.9 | extracted array | met |
 
-More figures of run A (schematic), for the datasheet:
+signoff/lierz_array.toml in run D: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
+matched (361 devices, 144 ports), and the planted layout fault caught by LVS.
+
+More figures of run D:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow |
 |---|---|---|---|---|---|
+| largest spur the circuit adds to its pattern, dBc (sfdr) | -74.5 | -72.4 | -71.9 | -77.5 | -72.4 |
 | clock pin to ckl, ps (clocks) | 216 | 270 | 273 | 177 | 273 |
 | ck at the latches less ckl, least and greatest, ps (clocks) | -91 to -83 | -120 to -111 | -125 to -109 | -72 to -65 | -125 to -109 |
-| logic outputs at the latch inputs after ck, early run, ps (function) | 176 to 197 | 230 to 250 | 233 to 262 | 152 to 162 | 232 to 262 |
-| logic outputs at the latch inputs after ck, late run, ps (function) | 1295 to 1318 | 1349 to 1370 | 1354 to 1384 | 1271 to 1281 | 1353 to 1384 |
-| loop unity-gain frequency, MHz (stability) | 10.0 | 7.3 | 9.7 | 12.4 | 9.1 |
-| final unit current over vref / (2 R_set) (startup) | 0.9987 | 1.0005 | 0.9978 | 0.9982 | 0.9952 |
-| MSB cell output capacitance, fF (zout) | | 11.2 | | | |
+| logic outputs at the latch inputs after ck, early run, ps (function) | 177 to 199 | 232 to 256 | 233 to 269 | 151 to 166 | 234 to 269 |
+| logic outputs at the latch inputs after ck, late run, ps (function) | 1301 to 1322 | 1352 to 1380 | 1357 to 1390 | 1271 to 1287 | 1356 to 1390 |
+| loop unity-gain frequency, MHz (stability) | 8.0 | 5.8 | 7.8 | 9.8 | 7.2 |
+| MSB cell output capacitance and gate load, fF (zout) | | 14.3, 28.9 | | | |
 
-Input timing (a second review of the plan, case 5): the logic registers d at ckl's rising edge, which
-follows the clk pin's rising edge by 177 to 273 ps (clocks bench) plus the logic's own clock insertion
-delay, which only the flow will know. Until the flow constrains d against the clk pin, launch d on
-the falling edge of clk, as every bench here does: d is then stable from about 1.7 ns before to 1.7 ns
-after the clk pin's rising edge. The latency is one sample: the data phase after the second rising edge
-shows the d present at the first; after reset the first two samples are not registered.
+The test pattern alone, the ideal codes returned to zero, allows 61.1 dBc with its largest spur at bin 1;
+the circuit keeps 60.8 to 61.2 dBc, so SFDR reads the pattern. What the circuit adds to it is the
+record less the ideal pattern through the best delay and gain: -71.9 dBc at worst.
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum above is run A's tt record (schematic), drawn by `benches/spectrum.py` as `make sfdr` does.
-The test pattern itself, the ideal codes returned to zero, allows 61.1 dBc; the circuit gives 60.6 to
-60.9 dBc at every corner, so the transistors add little to the pattern's own spurs at this point.
+The spectrum is run D's tt record, drawn by `benches/spectrum.py`.
+
+Input timing: the logic registers d at ckl's rising edge, which follows the clk pin's rising edge by 177
+to 273 ps (clocks bench) plus the logic's own clock insertion delay, which only the flow will know. Until
+the flow constrains d against the clk pin, launch d on the falling edge of clk, as every bench does: d is
+then stable from about 1.7 ns before to 1.7 ns after the clk pin's rising edge. The latency is one
+sample; after reset the first two samples are not registered.
+
+## The drawn array
+
+`layout/lierz_array.py` draws lierz_array with klayout.db (`make layout` writes
+`build/gds/lierz_array.gds`; `make layout-png` draws the picture below). It is 250 um by 91.6 um
+(22,910 um^2).
+
+- 256 unit sources (pfet_01v8, W = 12.5 um, L = 1.13 um) in a 16 by 16 common-centroid grid inside a ring
+  of 68 dummies on vdd. Each 8I cell is four point-symmetric pairs, the 4I cell one unit a quadrant, the
+  2I cell a diagonal pair, the 1I cell and the spare at the centre; a swap search evens out each MSB
+  cell's x^2, y^2 and xy moments.
+- Each cell's drains run down metal 2 tracks to a channel of 35 buses, one a cell, and on to its cascode.
+- The cascodes and switch pairs sit in one row against the o edge, one 5.4 um slot a cell in cell order.
+  Each o pin is the end of its switch drain strip on the bottom edge.
+- The sp and sn lines run on metal 4 over a metal 3 shield on vss to pins on the top edge, with a vss line
+  on metal 4 between every two of them.
+- The switch source nodes of cells 0, 15 and 30 are labelled (`xc0/s` and so on), so that the settling
+  bench reads them on the extracted netlist (as `xc0_s`).
+- The whole-circuit benches simulate Magic's netlist less the ring's shorted dummies (section
+  Simulation time); signoff/lierz_array.toml checks and simulates it whole.
+
+| pin | edge | layer | position |
+|---|---|---|---|
+| o1_j, o2_j | bottom | metal 1 | x = 32.57 + 5.4 j and 33.83 + 5.4 j um |
+| sp_j, sn_j | top | metal 4 | x = 31.85 + 5.4 j and 34.55 + 5.4 j um |
+| vdd | left and right | metal 2 | bars at y = 70.3 um |
+| vbp, vbc, vss | left | metal 2, metal 2, metal 3 | y = 50.5, 34.7 and 64.1 um |
+
+The extraction carries no resistance. By hand, the p+ source contacts and the vdd rails drop about 2% of
+the unit current, which the bias generator's replica does not see: the drawn array should give about 2%
+less full scale than the benches show, well inside the full-scale limit.
+
+![drawn array](doc/lierz_array.png)
+
+## The model
+
+`rtl/lierz_model.sv` is the real-number model's static part: the 35 cell currents (a constant real
+port, since Icarus takes no unpacked array parameter) steered to o1 or o2 by the code in the data phase
+and by the LFSR groups in DRRZ's zero phase, into the 25 ohm loads. The `model` command bench
+(`benches/model.py`) runs one operating point of bias and array for each corner and mismatch sample,
+every o pin at mid-swing, reads the 35 currents, runs the model on all 256 codes in Icarus, and prints
+endpoint INL and DNL and the unit's sigma(I)/I (the spread of the 31 MSB cells times sqrt(8)). Each of
+the 256 unit sources of the extracted array draws its own mismatch. `make model-test` checks it against
+hand calculations. The dynamic part (output impedance, switching errors, skew, the tone) is not built.
+
+## Corners closed
+
+`make crossings` runs each block's shortest bench once, outside CI, at the crossings that the ranges
+allow, and writes its table into `build/crossings/results.md`. Run C: 2026-12-23, 03:47 to 04:09 UTC, on
+commit c223cb0 (the design of run D but for the simulation-time changes of the benches), extracted array,
+62 minutes of runs.
+
+| figure (limit) | ff 1.71 V 85 C, R high | ff 1.71 V 85 C, R low | ss 1.89 V 0 C, R low | sf 1.8 V 27 C | fs 1.8 V 27 C |
+|---|---|---|---|---|---|
+| phase margin, deg (>= 60) | 75.8 | 78.9 | 76.7 | | |
+| start-up, us (<= 2) | 0.63 | 0.57 | 0.53 | | |
+| MSB cell output impedance, kohm (>= 100) | 165.6 | 153.2 | 189.3 | | |
+| MSB cell output capacitance, fF (<= 15, held at tt, ss_hot, ff_cold) | 15.8 | 17.1 | 13.9 | | |
+| full scale, V (0.45 to 0.55) | 0.4989 | 0.4988 | 0.4962 | | |
+| settling, ns (<= 1.2) | 0.882 | 0.736 | 0.711 | 0.782 | 0.774 |
+| switch source excursion, mV (<= 50) | 28.0 | 23.9 | 14.9 | 14.8 | 33.4 |
+| vbp and vbc movement, mV (<= 0.2) | 0.133 | 0.155 | 0.110 | 0.125 | 0.128 |
+| ck/ckb skew, ps (<= 10) | 5.34 | 5.34 | 2.56 | 2.50 | 5.66 |
+| ck duty, % (48 to 52) | 49.97 | 49.97 | 50.10 | 50.15 | 49.95 |
+
+Every row holds at every crossing. The output capacitance, which has no row in signoff/lierz.toml, exceeds
+its 15 fF budget at the fast hot crossings (15.8 and 17.1 fF); Z_o stays above its limit there, and the
+case stands in the pending list.
+
+## Simulation time
+
+Every simulation uses KLU (`[spice] options`). Step control: ngspice drops trtol to 1 wherever XSPICE
+parts are, and `.option xtrtol` sets it back. It is taken in a deck only where every figure of that deck
+holds within a stated tolerance (SFDR 0.2 dB, the added spur 1 dB, the fundamental and full scale 0.1%,
+the function error 0.01 LSB and the window ends 10 ps, settling 10 ps, the excursion 2 mV, the bias step
+10%, power 0.1%). CPU time of each run, one at a time through `signoff sim`:
+
+| deck, corner | figures, xtrtol 1 | figures, xtrtol 2 | CPU s, 1 / 2 | taken |
+|---|---|---|---|---|
+| sfdr, tt | 61.003 dBc, added -75.02 dBc, fundamental 121.10 mV | 61.054, -74.53, 121.12 (xtrtol 3: 60.547) | 1031 / 862 (3: 796) | 2 |
+| function, tt | 0.0179 LSB, window 175.9 to 1316.7 ps | 0.0178, 177.0 to 1322.5 | 712 / 602 | 2 |
+| fullscale, tt | 0.49722 V | 0.49722 | 111 / 84 | 2 |
+| power, tt | 22.700 mW | 22.698 | 936 / 755 | 2 |
+| settling, tt | 0.7730 ns, 19.87 mV, bias step 0.1149 mV | 0.7709, 20.34, 0.1142 | 360 / 294 | no |
+| settling, ff_cold | 0.6470 ns, 23.95 mV, 0.1356 mV | 0.6446, 25.50, 0.1178 | 383 / 303 | no |
+
+All on the extracted array with its dummies; the xtrtol 1 settling figures and CPU times are run B's
+(`.ci/run` of commit fea005d, under CI's load, so that they overstate the saving), the others from
+single runs. The bias step also shows how far the default tolerances
+resolve it: with reltol 1e-4 (xtrtol 1, 50% more CPU time) the settling deck gives 0.7779 ns, 19.04 mV
+and 0.1295 mV at tt, 0.6511 ns, 22.94 mV and 0.1473 mV at ff_cold, and 0.8038 ns, 29.39 mV and
+0.1944 mV at ss_cold_rlow (run B there: 0.7988 ns, 27.74 mV, 0.1868 mV). The default reltol reads the
+bias step 4 to 11% low and xtrtol 2 doubles that, so the settling deck keeps xtrtol 1; at ss_cold_rlow
+the bias-step row holds by 3% at the tighter tolerance, not the 7% that CI shows.
+
+The array's extracted netlist is simulated without the dummy ring: its 68 devices have all four terminals
+on vdd, carry nothing, and cost 12% of the CPU time of a whole-circuit run (fullscale at tt, 96 against
+109 s, the same 0.497223 V). `make extracted` writes it from signoff's own extraction
+(`layout/lean_netlist.py`), and signoff/lierz.toml takes it through its `extracted` key; the array's
+own configuration keeps Magic's netlist whole.
+
+The runs were shortened where the record carries no information, never the record or a case's coverage:
+the settling case holds 0 for 6 cycles before its first step instead of 27 (the bias starts at rest from
+the operating point; the output's level in that hold moved 0.015 LSB from its 7th to its 29th cycle at tt,
+and the held level only sets the LSB there); the sfdr record starts 8 cycles after the tone's first data
+phase instead of 11; full scale reads each level in the fourth cycle of its hold instead of the eighth
+(0.49722 against 0.49723 V at tt); the function run ends with the first half period at 127 after its case
+(the cycles after it repeat 127). The function bench runs its two window ends as two one-DAC decks side by
+side instead of one deck with two DACs: 5.6 instead of 9.2 minutes of wall time at tt, at about the same
+CPU time. The clocks deck now prints its own CPU time, on one thread (run B counted its wall time under
+load, 1.3 to 1.5 minutes a corner).
+
+Run D's CPU time, from each run's log (`benches/run_times.py`, which `make test` prints), in core-minutes,
+with the decks over the architecture's CI-time budget (section Budgets):
+
+lierz, CPU minutes (wall minutes) of each run; * marks wall time standing in for CPU time:
+
+| bench | ff_cold | ss_cold | ss_cold_rlow | ss_hot | tt | tt_samples | all corners |
+|---|---|---|---|---|---|---|---|
+| clocks | 0.7 (1.0) | 0.7 (1.1) | 0.6 (0.7) | 0.6 (0.9) | 0.7 (1.0) |  | 3.1 |
+| fullscale | 1.6 (1.6) | 1.4 (1.4) | 1.4 (1.4) | 1.4 (1.4) | 1.4 (1.4) |  | 7.3 |
+| function | 8.1 (5.7) | 8.1 (6.1) | 7.8 (5.6) | 7.7 (6.1) | 8.6 (6.4) |  | 40.4 |
+| logic |  |  |  |  | 0.0* (0.0) |  | 0.0 |
+| model |  |  |  |  |  | 0.8 (0.0) | 0.8 |
+| power |  |  |  |  | 11.6 (10.6) |  | 11.6 |
+| settling | 5.1 (5.6) | 5.4 (5.5) | 4.9 (5.6) | 5.3 (5.3) | 5.3 (5.3) |  | 26.0 |
+| sfdr | 14.6 (15.8) | 14.3 (15.3) | 14.2 (15.0) | 13.4 (14.0) | 14.1 (15.1) |  | 70.7 |
+| stability | 0.0 (0.0) | 0.0 (0.0) | 0.0 (0.0) | 0.0 (0.1) | 0.0 (0.1) |  | 0.1 |
+| startup | 0.2 (0.4) | 0.2 (0.4) | 0.2 (0.3) | 0.2 (0.4) | 0.2 (0.3) |  | 1.1 |
+| zout |  |  |  | 0.1 (0.1) |  |  | 0.1 |
+
+lierz_array, CPU minutes (wall minutes) of each run; * marks wall time standing in for CPU time:
+
+| bench | ff_cold | ss_hot | tt | all corners |
+|---|---|---|---|---|
+| zout | 0.2 (0.2) | 0.1 (0.1) | 0.1 (0.1) | 0.3 |
+
+- CPU time of the runs, added up: 162 core-minutes (budget 200)
+- longest single run: 15.8 minutes of wall time
+- decks over their CPU budget (sfdr 15 minutes a corner, a model sample 1, any other deck 5): lierz power/tt/logic.log 8.0; lierz settling/ff_cold/run.log 5.1; lierz settling/ss_cold/run.log 5.4; lierz settling/ss_hot/run.log 5.3; lierz settling/tt/run.log 5.3
+- everything that `make test` ran (the shell's own count): 162.4 minutes user and 1.7 system; 22 minutes of wall time on 8 cores
 
 ## Using it
 
 Tools the project needs, on PATH: ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog 13, Yosys
-(read_slang built in), Python 3 with NumPy and Matplotlib, GNU make, the SKY130 kit under `$PDK_ROOT`
-(sky130A), and **`signoff`**, the project's sign-off command. Only `SIGNOFF PASS` on the last line of
-`signoff run` is signed off; `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`
-with its reason, and `SIGNOFF FAIL` means that something failed that is not on that list.
+(read_slang built in), Magic and Netgen (signoff's LVS and extraction), Python 3 with NumPy, Matplotlib and
+the klayout module, GNU make, the SKY130 kit under `$PDK_ROOT` (sky130A), and **`signoff`**, the project's
+sign-off command. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
+means that every item that failed stands in `signoff/pending` with its reason, and `SIGNOFF FAIL` means
+that something failed that is not on that list.
 
-Two commands do everything on a fresh clone:
+| command | what it does |
+|---|---|
+| `make` | synthesises the logic, builds the co-simulation programs, draws the array into `build/gds/` and writes the benches' netlist of it into `build/extracted/` (`make extracted`) |
+| `make test` | the tests: the model and spectrum tests, `signoff run` on every configuration in `signoff/`, the run times, `signoff/pending`; fails when sign-off fails |
+| `make sfdr` | the main job: the tone at tt through the whole circuit and its logic; prints SFDR and the added spur and draws `doc/spectrum_tt.png` (11 minutes of wall time from a fresh clone, the build included, measured on an idle machine on 2026-12-23) |
+| `make layout`, `make layout-png` | the array's GDS, and its picture in `doc/` |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI (about 20 minutes on 8 cores) |
+| `make logic-bench`, `make model-test`, `make spectrum-test` | the logic's Icarus bench, the model bench's tests, the spectrum script's tests |
 
-    make sfdr     # the main job: the 60.55 MHz tone at typical through the whole circuit and its logic;
-                  # prints SFDR and draws the spectrum into doc/spectrum_tt.png (about 12 minutes)
-    make test     # the tests: builds the logic, runs `signoff run` on every configuration in signoff/,
-                  # then prints signoff/pending; fails when sign-off fails
-
-`make` alone builds the logic: Yosys synthesis into `build/logic/`, the co-simulation programs for the
-benches, and the logic as the kit's transistor-level cells for the power bench. `make logic-bench` runs
-the logic's self-checking Icarus bench. CI (`.ci/run`) installs what it uses, builds from source and runs
-`make test`.
+CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `spice/` | the blocks, one a file: `lierz_bias`, `lierz_cell` (the 8I, 4I, 2I and 1I cells), `lierz_array`, `lierz_latch`, `lierz_clkbuf`, `lierz_load`, and the top level `lierz_dac` with its estimated wire loads |
-| `rtl/` | `lierz_logic.sv`, the logic |
-| `benches/` | the ngspice decks, their post scripts, the co-simulation include `logic.inc` with its case player, the logic's reference model `lierz_ref.py` and its Icarus bench |
-| `signoff/` | `lierz.toml` (blocks, benches, project rows and corner, planted faults), the locked `lierz.limits.toml`, and `pending` |
-| `tests/` | `cases/` (codes of the tone and the benches' cases, with their generators), `faults/` (planted faults) |
-| `docs/` | `failures.md` (design failures, causes, fixes), `review.md` (the design review's findings and what shows each closed), the spectrum plot |
-| `doc/` | `design_review.rst`: the cases of the second review of the plan |
-
-## Bench run times
-
-Wall time of each bench at each corner in run A, in minutes, from its logs (`benches/run_times.py`,
-which `make test` prints after every run); all runs shared the machine's 8 cores, one ngspice thread each
-(the power bench two).
-
-| bench | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow | budget |
-|---|---|---|---|---|---|---|
-| sfdr | 18.3 | 17.6 | 17.7 | 18.5 | 18.5 | 15 |
-| function | 14.0 | 14.0 | 14.4 | 14.0 | 14.1 | 5 |
-| settling | 6.7 | 6.9 | 7.1 | 7.5 | 7.3 | 5 |
-| power (tt only) | 17.3 | | | | | 5 |
-| fullscale | 2.7 | 2.5 | 2.6 | 2.8 | 2.6 | 5 |
-| clocks | 0.4 | 0.3 | 0.4 | 0.4 | 0.4 | 5 |
-| stability, startup, zout | 0.1 or less | | | | | 5 |
-| logic (no corners) | 0.0 | | | | | 5 |
-
-The whole `signoff run` took 32 minutes in run A (the build before it a few seconds). Against the
-architecture's CI-time budget (30 minutes on 8 cores, sfdr 15 minutes a corner, other decks 5) this misses:
-the whole run by 2 minutes, sfdr by 3 to 4 minutes a corner, function by 9 (it runs two whole DACs, the
-early and the late window, side by side), settling by 2 to 3 and power by 12. The project's fifth corner
-(ss_cold_rlow) adds a quarter to every row that runs at every corner. Where the time goes: ngspice needs
-about 37 s to expand the kit's device subcircuits of the whole DAC, and then about 1.1 s of one core for
-each simulated ns at tt; the logic's 3,000 kit-cell devices in the power bench cost over 3 minutes of
-expansion and most of its 17 minutes.
+| `spice/` | the blocks, one a file: `lierz_bias`, `lierz_cell` (the 8I, 4I, 2I and 1I cells), `lierz_array`, `lierz_latch`, `lierz_clkbuf`, `lierz_load`, and the top level `lierz_dac` with the wire loads outside the array |
+| `rtl/` | `lierz_logic.sv`, the logic; `lierz_model.sv`, the real-number model |
+| `layout/` | `lierz_array.py`, the array's drawing; `plot_array.py`, its picture; `lean_netlist.py`, the benches' netlist of it without the shorted dummies |
+| `benches/` | the ngspice decks and their scripts, the co-simulation include `logic.inc` with its case player, the logic's reference model `lierz_ref.py` and Icarus bench, the model bench, the crossings |
+| `signoff/` | `lierz.toml` (blocks, benches, project rows and corner, planted faults), `lierz_array.toml` (the drawn array), the locked limits, and `pending` |
+| `tests/` | `cases/` (the tone and the benches' cases, with their generators), `faults/` (planted faults), the model and spectrum tests |
+| `doc/` | `failures.md` (design failures, causes, fixes), `design_review.rst` (every review finding and what covers it), the spectrum and the array's picture |
 
 ## Status
 
-This is the first whole circuit, at first-cut transistor sizes, judged at every corner. What stands
-open is in `signoff/pending`, which `make test` prints; in short:
-
-- not built yet: the real-number model and its model and agreement benches (rows inl, dnl, agreement and
-  the two stretch rows), the logic's OpenROAD flow (rows flow_violations and flow_slack), the fixed-seed
-  mismatch run, the drawn and extracted array with its own configuration, the second circuit fault (one
-  that moves a model figure) and the layout fault;
-- missed: the switch source node's excursion through an MSB step, 36 to 83 mV against the design
-  review's 50 mV budget (R2), met at ss_cold and ss_cold_rlow only; and, against the plan's budgets but no row, the static switch source node at
-  0.97 V at ss_cold (budget 0.9 V) since the switch wells moved to vdd, and the CI time above.
+What stands open is in `signoff/pending`, which `make test` prints: the model's dynamic part and the
+agreement bench (rows agreement, sfdr_model and drrz_gain), the logic's OpenROAD flow (rows
+flow_violations and flow_slack, with the logic's synchronous reset), the second circuit fault, the
+output capacitance at the fast hot crossings, and three of the plan's budgets: the CPU time of the power
+bench's logic deck and of the settling deck (8.0 and up to 5.4 minutes against 5), start-up at ss_hot
+(1.06 us against 1 us; the row's limit is 2 us), since the 40 pF that holds vbc through an MSB step
+settles through the vbc branch, and the static switch source node at ss_cold (0.97 V against 0.9 V).
+The bias-step row holds with little margin: 0.187 mV at ss_cold_rlow in run D, 0.194 mV with tighter
+tolerances (section Simulation time), against 0.2 mV. The mismatch samples of run D are a new draw of
+the same seeds, since the simulated array lost its dummies (run B: INL 0.216, DNL 0.122 LSB, unit
+0.930%).
 
 Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): the bias generator's start
 branch tied to vss, caught by the start-up row; the thermometer decoder off by one, caught by the logic
-bench. Design failures met on the way, with causes and fixes, are in `docs/failures.md`; the design
-review's findings R1 to R8 and what shows each closed are in `docs/review.md`; the cases of a second
-review of the plan are in `doc/design_review.rst`.
+bench; one unit's drain on its neighbour's track in the drawing, caught by LVS.

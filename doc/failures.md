@@ -126,6 +126,12 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   one part on transistors and its own counted rail (benches/power.py): 17 minutes at tt alone, 22.15 mW,
   the DAC's part equal to 0.001 mW and the logic's within 0.03 mW of the single deck.
 
+- **The settling deck read the bias step 4 to 11% low.** With reltol 1e-4 the deck gives 0.1295, 0.1473
+  and 0.1944 mV at tt, ff_cold and ss_cold_rlow, where the default 1e-3 gives 0.1149, 0.1356 and 0.1868 mV,
+  and xtrtol 2 0.1142 and 0.1178 mV (tt, ff_cold). Cause: a 0.1 mV movement on a 1 V line lies inside the
+  default tolerances. Fix: none in CI, where the tighter run costs 50% more CPU time; the deck keeps trtol 1,
+  and the README states the tighter figures and the row's 3% margin at ss_cold_rlow.
+
 ## Model and mismatch
 
 - **The unit source misses its 1% matching budget (1.10%).** The model bench at tt, 30 fixed-seed samples:
