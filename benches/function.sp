@@ -1,9 +1,10 @@
 Lierz function: whole circuit with its logic, DRRZ then NRZ, the logic's outputs at one end of the window
 * The architecture, section Benches, with the design review's R1 and R3: 20 cycles after reset covering
 * codes 0, 255, 127, 128 and every MSB and LSB bit in DRRZ, the mode change in the middle of a half period,
-* 20 more in NRZ (tests/cases/function.txt); the run ends with the first half period at 127 after them. benches/function.py runs this deck twice side by side, with
-* window_delay set so that b and r reach the latch inputs at the early end of the interface window (about
-* 150 ps after their latch's ck edge) and at the late end (about 1.3 ns), and judges both runs.
+* 20 more in NRZ (tests/cases/function.txt); the run ends with the first half period at 127 after them.
+* benches/function.py runs this deck twice side by side, with window_delay set so that b and r reach the
+* latch inputs at the early end of the interface window (about 150 ps after their latch's ck edge) and at
+* the late end (about 1.3 ns), and judges both runs.
 .include $ROOT/spice/lierz_dac.spice
 .include logic.inc
 .param window_delay=1p
