@@ -90,7 +90,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SFDR_RUN := build/signoff/lierz.sim.sfdr/spec/sfdr/tt
 
 .PHONY: test sfdr
-test: all model-test spectrum-test
+test: all model-test spectrum-test flow-test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
@@ -109,6 +109,19 @@ sfdr: all
 .PHONY: model-test
 model-test:
 	python3 tests/model_test.py
+
+# the logic's stock OpenROAD flow: its bench alone, its report parser's tests, its routed picture
+.PHONY: flow flow-test flow-png
+flow: logic
+	signoff sim signoff/lierz.toml flow
+
+flow-test:
+	python3 tests/flow_test.py
+
+flow-png: logic
+	flow/run.sh build/flow
+	klayout -zz -r layout/plot_logic.py -rd gds=build/flow/results/sky130hd/lierz_logic/base/6_final.gds \
+	    -rd png=doc/lierz_logic_routed.png
 
 # spectrum tests; the crossing corners, outside CI
 .PHONY: spectrum-test crossings

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Run time of each bench at each corner, from the logs of the last `signoff run`.
 
-CPU time: the lines `ngspice cpu time: X s` that each deck writes at its end (benches/cpu_time.py), added
-up over every log of a run folder (a command bench runs several decks). A run folder without such a line
-counts its wall time instead and is marked with *: for a single-threaded run on an idle core the two
-agree, under load the wall time is the larger. Wall time: from the deck or command that signoff wrote to
-the last log written there. Each deck's CPU time is also held to the architecture's CI-time budget (section
-Budgets): sfdr 15 minutes a corner, 1 minute a model sample, 5 minutes any other deck; the decks over it are
-listed.
+CPU time: the lines `ngspice cpu time: X s` that each deck writes at its end (benches/cpu_time.py), and
+the line `flow cpu time: X s` of the flow bench, added up over every log of a run folder (a command bench
+runs several decks). A run folder without such a line counts its wall time instead and is marked with *:
+for a single-threaded run on an idle core the two agree, under load the wall time is the larger. Wall
+time: from the deck or command that signoff wrote to the last log written there. Each deck's CPU time is
+also held to the architecture's CI-time budget (section Budgets): sfdr 15 minutes a corner, 1 minute a
+model sample, 5 minutes any other deck; the decks over it are listed.
 Usage: python3 benches/run_times.py build/signoff/CONFIG [...]
 """
 import os
@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-CPU_LINE = re.compile(r"^ngspice cpu time: ([\d.]+) s$", re.M)
+CPU_LINE = re.compile(r"^(?:ngspice|flow) cpu time: ([\d.]+) s$", re.M)
 DECK_BUDGET = {"sfdr": 15.0, "model": 1.0}  # minutes; any other deck 5
 
 
