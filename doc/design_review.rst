@@ -22,8 +22,8 @@ are in the README's results, from the run named there.
      - high
      - The interface window is measured at each latch input against its own ck; the clock buffer's
        ckl-to-ck offsets per corner become the flow's clock latency.
-     - Function bench at both ends of the window (win_early, win_late); clocks bench. The flow's
-       SDC is not built yet (pending: flow).
+     - Function bench at both ends of the window (win_early, win_late); clocks bench; flow bench,
+       whose SDC takes the offsets as the latches' clock latency (worst_slack_ns).
    * - R2
      - ss_cold, NRZ step 0 to 248: a crossing near vdd/2 leaves both PMOS switches off for about 30 ps,
        the switch source node jumps and the cell currents move for hundreds of ns.
@@ -100,7 +100,7 @@ are in the README's results, from the run named there.
      - medium
      - The clocks bench prints the clk-to-ckl delay; the README states the input timing; the flow's
        SDC will constrain d against the clk pin.
-     - Clocks bench (clk_to_ckl_ps). The SDC is not built yet (pending: flow).
+     - Clocks bench (clk_to_ckl_ps); flow bench (d_setup_ns, d_hold_ns at the clk pin).
    * - D1
      - The landed run's CPU time added up to about 247 core-minutes: 124 minutes of wall time on a
        2-core machine, over CI's 120.
@@ -116,7 +116,8 @@ are in the README's results, from the run named there.
        after ck at the flow's slow corner, past the window.
      - high
      - No asynchronous set on the output path; the window's late end from the latch's own setup.
-     - Not built yet (pending: flow).
+     - Flow bench (worst_slack_ns), with the latch bench's setup in its SDC: -0.481 ns at the slow
+       corner until the RTL changes (pending: flow_slack).
    * - D3
      - The settling bench's device-current probes do not survive extraction, and the o-wire current
        carries the switch channel's charge.
@@ -144,4 +145,4 @@ are in the README's results, from the run named there.
        error at the late end of the window.
      - medium
      - Synchronous reset of the output registers; a mid-run reset in the function case.
-     - Not built yet (pending: flow, which carries the logic's change).
+     - Not built yet (the RTL change; pending: flow_slack).

@@ -60,8 +60,8 @@ ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); the project's s
 | start-up, 1 us and 100 us ramps from 0 V | <= 2 us | 1.06 us | ss_hot | 0.28 to 1.06 | extracted array | met |
 | logic bench: mismatches against the reference model | 0 | 0 | | | RTL and netlist, Icarus | met |
 | logic: unknown output bits after reset | 0 | 0 | | | RTL and netlist, Icarus | met |
-| flow: routing and antenna violations | 0 | | | | | not built (pending: flow) |
-| flow: worst slack, slow and fast, 5% derate | >= 0 ns | | | | | not built (pending: flow) |
+| flow: routing and antenna violations | 0 | 0 | | | routed logic, flow bench on 7a57fbb | met |
+| flow: worst slack, slow and fast, 5% derate | >= 0 ns | -0.481 ns | slow | slow -0.481, fast 0.063 | routed logic, flow bench on 7a57fbb | missed (pending: D2) |
 | project: switch source node excursion, MSB step | <= 50 mV | 27.7 mV | ss_cold_rlow | 17.8 to 27.7 | extracted array | met |
 | project: charge a cell fails to deliver through the hand-over | <= 4.7 fC | 0.226 fC | ss_cold_rlow | 0.114 to 0.226 | extracted array | met |
 | project: vbp and vbc movement through an MSB step | <= 0.2 mV | 0.187 mV | ss_cold_rlow | 0.099 to 0.187 | extracted array | met |
@@ -95,10 +95,10 @@ record less the ideal pattern through the best delay and gain: -71.9 dBc at wors
 The spectrum is run D's tt record, drawn by `benches/spectrum.py`.
 
 Input timing: the logic registers d at ckl's rising edge, which follows the clk pin's rising edge by 177
-to 273 ps (clocks bench) plus the logic's own clock insertion delay, which only the flow will know. Until
-the flow constrains d against the clk pin, launch d on the falling edge of clk, as every bench does: d is
-then stable from about 1.7 ns before to 1.7 ns after the clk pin's rising edge. The latency is one
-sample; after reset the first two samples are not registered.
+to 273 ps (clocks bench) plus the logic's own clock tree. Every bench launches d on the falling edge of
+clk, so that d is stable from about 1.7 ns before to 1.7 ns after the clk pin's rising edge; the window
+that the routed logic needs at the pin is in section "The logic's flow". The latency is one sample; after
+reset the first two samples are not registered.
 
 ## The drawn array
 
@@ -132,6 +132,56 @@ the unit current, which the bias generator's replica does not see: the drawn arr
 less full scale than the benches show, well inside the full-scale limit.
 
 ![drawn array](doc/lierz_array.png)
+
+## The logic's flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on the
+synthesised netlist `build/logic/lierz_logic.v`, with `flow/config.mk` and the SDC `flow/lierz_logic.sdc`,
+into `build/flow/` (`make flow-png`, which also draws the picture below) or into the flow bench's run
+folder (`make flow`). It times the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with 5% early
+and late derates, repairs hold with a 50 ps margin, and runs on two threads. The die is 90.7 by 90.7 um at
+40% core utilisation.
+
+The SDC times the logic from ckl at its clk port, against two virtual clocks: the clk pin, 177 to 273 ps
+ahead of ckl, and ck at the latches, 65 to 125 ps ahead of ckl (the clocks bench, run D). One file serves
+both corners, so each offset is the range from ff_cold's figure to the slow corners', and each check takes
+its worse end. d is launched on the clk pin's falling edge. b must settle the latch's setup plus the
+4.7 ps ck/ckb skew before ck rises, and hold until 150 ps after ck falls; r is the mirror on the other
+edges. The latch's setup (b 36.5 ps, r 46.6 ps) is the latch bench's at ss_hot; its hold is negative at
+every corner, so the window's 150 ps binds. mode and rst_n are asynchronous and keep a 2 ns bound.
+
+The flow bench (`benches/flow.py`, a command bench with no corners) runs the flow script in its run folder
+and reads the flow's own reports: the final timing report (the flow's worst setup slack and worst hold
+path, and each corner's sections that `flow/final_corners.tcl` adds to it), the detailed router's
+violation report and count, and the antenna check after the router's repairs. `violations` is the
+router's violations plus the nets that break the antenna rule; `worst_slack_ns` is the worst setup or
+hold slack at either corner. A section that is missing or unread fails the bench. `make flow-test`
+checks the parser on typed-in report excerpts.
+
+Run of the flow bench on commit 7a57fbb (`signoff sim signoff/lierz.toml flow`, 2026-12-23, 09:43 to
+09:45 UTC, 159 s of CPU time on two threads, 1.9 minutes of wall time), on the RTL with its
+asynchronous set still on the output registers:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack, ns | -0.481 | 1.005 |
+| worst hold slack, ns | 0.164 | 0.063 |
+| d's setup at the clk pin, ns (worst of both) | -0.196 | |
+| d's hold at the clk pin, ns (worst of both) | 0.663 | |
+| routing violations, antenna nets, antenna pins | 0, 0, 0 | |
+| cells (fill and tap cells left out), design area | 374, 5230 um^2 (70%) | |
+
+d must therefore be stable from 0.196 ns after to 0.663 ns after the clk pin's rising edge: its setup
+time is negative, because the logic samples it through clk to ckl and the clock tree (about 0.7 ns at the
+slow corner). The benches' falling-edge launch covers that window by more than 1 ns at each end. The
+setup miss is design review D2: a b register with an asynchronous set takes 1.24 ns from clock to output
+at the slow corner, and b[1] reaches its latch 0.48 ns late; d_q's set flip-flops miss the half period
+into B by 0.40 ns. The clock tree, two levels of clkbuf_16 and a clock inverter for the falling-edge
+registers, puts the registers' clocks 0.69 to 0.80 ns after ckl at the slow corner, so the outputs keep
+little setup margin once the registers are fast ones; their hold margin at the fast corner is above
+0.4 ns.
+
+![routed logic](doc/lierz_logic_routed.png)
 
 ## The model
 
@@ -253,11 +303,12 @@ that something failed that is not on that list.
 | command | what it does |
 |---|---|
 | `make` | synthesises the logic, builds the co-simulation programs, draws the array into `build/gds/` and writes the benches' netlist of it into `build/extracted/` (`make extracted`) |
-| `make test` | the tests: the model and spectrum tests, `signoff run` on every configuration in `signoff/`, the run times, `signoff/pending`; fails when sign-off fails |
+| `make test` | the tests: the model, spectrum and flow parser tests, `signoff run` on every configuration in `signoff/`, the run times, `signoff/pending`; fails when sign-off fails |
 | `make sfdr` | the main job: the tone at tt through the whole circuit and its logic; prints SFDR and the added spur and draws `doc/spectrum_tt.png` (11 minutes of wall time from a fresh clone, the build included, measured on an idle machine on 2026-12-23) |
 | `make layout`, `make layout-png` | the array's GDS, and its picture in `doc/` |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (about 20 minutes on 8 cores) |
-| `make logic-bench`, `make model-test`, `make spectrum-test` | the logic's Icarus bench, the model bench's tests, the spectrum script's tests |
+| `make flow`, `make flow-png` | the logic's stock OpenROAD flow bench alone (about 2 minutes); the flow into `build/flow/` and the routed picture in `doc/` |
+| `make logic-bench`, `make model-test`, `make spectrum-test`, `make flow-test` | the logic's Icarus bench, the model bench's tests, the spectrum script's tests, the flow report parser's tests |
 
 CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 
@@ -267,17 +318,18 @@ CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 |---|---|
 | `spice/` | the blocks, one a file: `lierz_bias`, `lierz_cell` (the 8I, 4I, 2I and 1I cells), `lierz_array`, `lierz_latch`, `lierz_clkbuf`, `lierz_load`, and the top level `lierz_dac` with the wire loads outside the array |
 | `rtl/` | `lierz_logic.sv`, the logic; `lierz_model.sv`, the real-number model |
-| `layout/` | `lierz_array.py`, the array's drawing; `plot_array.py`, its picture; `lean_netlist.py`, the benches' netlist of it without the shorted dummies |
-| `benches/` | the ngspice decks and their scripts, the co-simulation include `logic.inc` with its case player, the logic's reference model `lierz_ref.py` and Icarus bench, the model bench, the crossings |
+| `flow/` | `run.sh`, the logic's stock OpenROAD flow; its `config.mk`, the SDC `lierz_logic.sdc`, and `final_corners.tcl`, each corner's slack in the final report |
+| `layout/` | `lierz_array.py`, the array's drawing; `plot_array.py`, its picture; `plot_logic.py`, the routed logic's picture; `lean_netlist.py`, the benches' netlist of it without the shorted dummies |
+| `benches/` | the ngspice decks and their scripts, the co-simulation include `logic.inc` with its case player, the logic's reference model `lierz_ref.py` and Icarus bench, the model bench, the flow bench, the crossings |
 | `signoff/` | `lierz.toml` (blocks, benches, project rows and corner, planted faults), `lierz_array.toml` (the drawn array), the locked limits, and `pending` |
-| `tests/` | `cases/` (the tone and the benches' cases, with their generators), `faults/` (planted faults), the model and spectrum tests |
-| `doc/` | `failures.md` (design failures, causes, fixes), `design_review.rst` (every review finding and what covers it), the spectrum and the array's picture |
+| `tests/` | `cases/` (the tone and the benches' cases, with their generators), `faults/` (planted faults), the model, spectrum and flow parser tests |
+| `doc/` | `failures.md` (design failures, causes, fixes), `design_review.rst` (every review finding and what covers it), the spectrum and the pictures of the array and the routed logic |
 
 ## Status
 
 What stands open is in `signoff/pending`, which `make test` prints: the model's dynamic part and the
-agreement bench (rows agreement, sfdr_model and drrz_gain), the logic's OpenROAD flow (rows
-flow_violations and flow_slack, with the logic's synchronous reset), the second circuit fault, the
+agreement bench (rows agreement, sfdr_model and drrz_gain), the flow's slack (row flow_slack, until the
+output registers lose their asynchronous set), the second circuit fault, the
 output capacitance at the fast hot crossings, and three of the plan's budgets: the CPU time of the power
 bench's logic deck and of the settling deck (8.0 and up to 5.4 minutes against 5), start-up at ss_hot
 (1.06 us against 1 us; the row's limit is 2 us), since the 40 pF that holds vbc through an MSB step

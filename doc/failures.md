@@ -259,3 +259,25 @@ Figures from signoff/lierz_array.toml and from private runs of the extracted arr
   line jogs out to a quarter of the slot and a vss line on metal 4, tied to the metal 3 shield, runs
   between every two gate lines: 20 mV at tt and vbc 0.14 mV, with the driver unchanged (settling bench,
   extracted array).
+
+## The logic's flow
+
+Figures from the flow bench (`benches/flow.py`) or the same flow on scratch netlists, at the flow's slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners with 5% derates.
+
+- **The routed logic misses setup by 0.48 ns at the slow corner.** b[1] reaches its latch 0.48 ns after
+  the latch's setup point, and the half period from d_q into B misses by 0.40 ns (flow bench on 7a57fbb).
+  Cause: the registers that reset to 1 are set flip-flops, 1.24 ns from clock to output there (design
+  review D2). Fix: synchronous reset or the inverted bit stored on those registers, in the RTL; open until
+  then.
+- **The flow stopped at its synthesis step when `make flow` ran it.** Cause: the project Makefile exports
+  SYNTH_SCRIPT for its own Yosys run, and the flow's Makefile reads a variable of that name, so it ran the
+  project's script text as a file name. Fix: `flow/run.sh` unsets it, with the parent make's flags, before
+  it calls the flow.
+- **The flow's results landed under a second `build/flow` inside its work folder.** Cause: `flow/run.sh`
+  passed a relative work folder to the flow after changing into it. Fix: the script takes the folder's
+  absolute path once it is there.
+- **The flow's final report gave no slack per corner.** Cause: its worst setup slack and worst hold path
+  are taken over both corners, and the report has no corner's own figures. Fix: `flow/final_corners.tcl`
+  (the flow's hook after its final report) adds each corner's setup and hold paths and d's paths; the
+  bench checks that their worst agrees with the flow's own.
