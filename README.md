@@ -294,8 +294,9 @@ lierz_array, CPU minutes (wall minutes) of each run; * marks wall time standing 
 ## Using it
 
 Tools the project needs, on PATH: ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog 13, Yosys
-(read_slang built in), Magic and Netgen (signoff's LVS and extraction), Python 3 with NumPy, Matplotlib and
-the klayout module, GNU make, the SKY130 kit under `$PDK_ROOT` (sky130A), and **`signoff`**, the project's
+(read_slang built in), Magic and Netgen (signoff's LVS and extraction), OpenROAD with OpenROAD-flow-scripts
+at `$FLOW_HOME` and KLayout (the logic's flow), Python 3 with NumPy, Matplotlib and the klayout module, GNU
+make, the SKY130 kit under `$PDK_ROOT` (sky130A), and **`signoff`**, the project's
 sign-off command. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN`
 means that every item that failed stands in `signoff/pending` with its reason, and `SIGNOFF FAIL` means
 that something failed that is not on that list.
