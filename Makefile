@@ -15,8 +15,8 @@ CASES      := function fullscale settling sfdr
 # to 1 ps from clock to Q, so that flip-flops clocked by one edge never race in a zero-delay netlist.
 GATE_MODEL := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001
 
-# Yosys: read, synthesise flat, legalise the flip-flops to the kit's (a falling-edge flip-flop with a
-# set becomes a rising-edge one on an inverted clock), map, tie constants, no assign left.
+# Yosys: read, synthesise flat, legalise the flip-flops to the kit's (a falling-edge flip-flop, which the
+# kit has only with a reset, becomes a rising-edge one on an inverted clock), map, tie constants, no assign left.
 define SYNTH_SCRIPT
 read_liberty -lib $(HD_LIB)
 read_slang rtl/lierz_logic.sv

@@ -12,11 +12,13 @@ Expected codes come sample by sample from the logic's reference model (benches/l
 case, mode change included: a data phase at its code; a zero phase at code 127 in DRRZ and at the sample's
 own code in NRZ. Each half period's level is the mean over its last 0.3 ns. The ideal line runs through
 the mean levels of the data phases at codes 0 and 255 of the same run; errors are in LSB of that line.
-Every half period from the first after reset to the end of the case is judged, in both runs.
+Every half period from the first after the case's first reset to the end of the case is judged, in both
+runs, the half periods of a reset in mid-run included.
 
 Prints max_error_lsb (worst of both runs), each run's own worst, and the interface window that the logic's
 outputs actually met at the latch inputs (b after its latch's falling ck, r after its rising ck):
-win_early_min_ps, win_early_max_ps, win_late_min_ps, win_late_max_ps.
+win_early_min_ps, win_early_max_ps, win_late_min_ps, win_late_max_ps; and the window's late end at this
+corner (win_late_end_ps) with how far past it the latest change came (win_late_past_end_ps).
 """
 import os
 import re
@@ -34,8 +36,19 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CASE = ROOT / "tests/cases/function.txt"
 CELLS = (0, 15, 33)
-# window_delay at tt puts b and r at the latch inputs about 150 ps (early) and 1.3 ns (late) after their ck edge
-RUNS = {"early": "1p", "late": "1.12n"}
+EARLY_DELAY = "1p"  # b and r reach the latch inputs 150 to 270 ps after their ck edge
+# Late end of the interface window, ps after the launching ck edge: T/2 less the latch's setup (latch
+# bench, the worse of b and r) less the ck/ckb skew (4.7 ps, the largest that the clocks bench prints).
+# The late run's window_delay puts the latest change of b and r about 10 ps past it: it is that target
+# less the path from the delay's end to the latch inputs, 200 and 253 ps at tt and ss_hot in this
+# bench's late runs, and at the other corners 3 ps less than in its early runs (265, 162, 265 ps).
+LATE = {  # corner: (late end, window_delay)
+    "tt": (1963.4, "1.774n"),
+    "ss_hot": (1948.7, "1.706n"),
+    "ss_cold": (1956.9, "1.702n"),
+    "ff_cold": (1971.3, "1.819n"),
+    "ss_cold_rlow": (1956.9, "1.702n"),
+}
 
 
 def judge(t, v, cycles):
@@ -67,7 +80,14 @@ def window(t, ck, sig, launch_rising):
     return out
 
 
-def write_runs(folder):
+def runs():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in LATE:
+        wave.fail(f"no late end of the interface window for corner {corner!r}: add it to LATE")
+    return {"early": EARLY_DELAY, "late": LATE[corner][1]}
+
+
+def write_runs(folder, delays):
     """Each run's folder and deck, with the co-simulation programs linked in under their own names
     (ngspice lower-cases paths in a .model line)."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -81,7 +101,7 @@ def write_runs(folder):
     title, body = text.split("\n", 1)
     if len(re.findall(r"(?m)^\.param window_delay=\S+$", body)) != 1:
         wave.fail("benches/function.sp should set window_delay on one line '.param window_delay=...'")
-    for name, tdl in RUNS.items():
+    for name, tdl in delays.items():
         run = folder / name
         run.mkdir(exist_ok=True)
         for program in programs:
@@ -96,9 +116,9 @@ def write_runs(folder):
                                                      f".include {KIT_CELLS}", deck]))
 
 
-def simulate(folder):
+def simulate(folder, delays):
     runs = {}
-    for name in RUNS:
+    for name in delays:
         log = open(folder / name / "function.log", "w")
         runs[name] = (subprocess.Popen(["ngspice", "-b", "function.sp"], cwd=folder / name, stdout=log,
                                        stderr=subprocess.STDOUT), log)
@@ -114,12 +134,13 @@ def simulate(folder):
 
 def main():
     folder = Path(wave.run_dir()).resolve()
-    write_runs(folder)
-    simulate(folder)
+    delays = runs()
+    write_runs(folder, delays)
+    simulate(folder, delays)
     expected = lierz_ref.expect_case(str(CASE))
     first = next(c.n for c in expected if not c.reset)
     worst = {}
-    for name in RUNS:
+    for name in delays:
         columns = ["v"] + [f"{kind}{j}" for j in CELLS for kind in ("ck", "b", "r")]
         t, w = wave.read(f"{name}/function.dat", columns)
         last = int((t[-1] - wave.T_FIRST) // wave.T) - 1
@@ -130,14 +151,18 @@ def main():
         worst[name] = err
         print(f"{name} run: worst {err:.3f} LSB at cycle {n} {ph} phase, code {code}, level {1e3 * level:.3f} mV; "
               f"LSB {1e3 * lsb:.4f} mV; {2 * len(cycles)} half periods judged")
-        delays = []
+        changes = []
         for j in CELLS:
-            delays += window(t, w[f"ck{j}"], w[f"b{j}"], launch_rising=False)
-            delays += window(t, w[f"ck{j}"], w[f"r{j}"], launch_rising=True)
-        if not delays:
+            changes += window(t, w[f"ck{j}"], w[f"b{j}"], launch_rising=False)
+            changes += window(t, w[f"ck{j}"], w[f"r{j}"], launch_rising=True)
+        if not changes:
             wave.fail(f"no change of b or r was seen in the {name} run")
-        print(f"win_{name}_min_ps = {1e12 * min(delays):.1f}")
-        print(f"win_{name}_max_ps = {1e12 * max(delays):.1f}")
+        print(f"win_{name}_min_ps = {1e12 * min(changes):.1f}")
+        print(f"win_{name}_max_ps = {1e12 * max(changes):.1f}")
+        if name == "late":
+            end = LATE[os.environ["SIGNOFF_CORNER"]][0]
+            print(f"win_late_end_ps = {end:.1f}")
+            print(f"win_late_past_end_ps = {1e12 * max(changes) - end:.1f}")
     print(f"error_early_lsb = {worst['early']:.4f}")
     print(f"error_late_lsb = {worst['late']:.4f}")
     print(f"max_error_lsb = {max(worst.values()):.4f}")

@@ -1,10 +1,7 @@
 Lierz function: whole circuit with its logic, DRRZ then NRZ, the logic's outputs at one end of the window
-* The architecture, section Benches, with the design review's R1 and R3: 20 cycles after reset covering
-* codes 0, 255, 127, 128 and every MSB and LSB bit in DRRZ, the mode change in the middle of a half period,
-* 20 more in NRZ (tests/cases/function.txt); the run ends with the first half period at 127 after them.
-* benches/function.py runs this deck twice side by side, with window_delay set so that b and r reach the
-* latch inputs at the early end of the interface window (about 150 ps after their latch's ck edge) and at
-* the late end (about 1.3 ns), and judges both runs.
+* Case tests/cases/function.txt; the run ends with the first half period at 127 after it.
+* benches/function.py runs this deck twice side by side, once for each end of the interface window,
+* and sets window_delay for each.
 .include $ROOT/spice/lierz_dac.spice
 .include logic.inc
 .param window_delay=1p
@@ -39,7 +36,7 @@ xlogic vdd vss ckl
 * ngspice drops trtol to 1 where XSPICE parts are; xtrtol 2 takes 15% less CPU time with the same
 * figures at tt (the README gives the comparison). The settling deck keeps 1: 2 moved its bias step 13%.
 .option xtrtol=2
-.tran 50p 187n
+.tran 50p 211n
 .control
 set num_threads=1
 run

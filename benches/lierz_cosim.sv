@@ -27,10 +27,11 @@ module lierz_player (
         vector_at = vec[k < NVEC ? k : NVEC - 1];
     endfunction
 
+    // vector 0 at 1 ps, so that an asynchronous reset sees rst_n fall and takes hold before the first edge
     initial begin
         load_case;
         n = 0;
-        {rst_n, mode, d} = vector_at(0);
+        #0.001 {rst_n, mode, d} = vector_at(0);
     end
 
     always @(posedge ckl) begin
@@ -57,20 +58,32 @@ module lierz_cosim (
     wire        mode, rst_n;
     wire [34:0] b, r;
 
+    wire [34:0] b_shown, r_shown;
+
     lierz_player play (.ckl(ckl[0]), .d(d), .mode(mode), .rst_n(rst_n));
     lierz_logic  dut  (.clk(ckl[0]), .rst_n(rst_n), .mode(mode), .d(d), .b(b), .r(r));
 
+    // The registers are unknown until their first edges in reset, and an unknown bit would reach a
+    // latch at vdd/2. Until then each bit is shown at its reset level, so that the transistors start
+    // from the state that a reset held before t = 0 leaves. The logic bench counts unknown bits.
+    localparam [34:0] B_RESET = 35'h780007fff;  // code 127
+    localparam [34:0] R_RESET = 35'h0531eace1;  // zero-sum word of the seed
     genvar j;
+    for (j = 0; j < 35; j = j + 1) begin : shown
+        assign b_shown[j] = (b[j] === 1'b0 || b[j] === 1'b1) ? b[j] : B_RESET[j];
+        assign r_shown[j] = (r[j] === 1'b0 || r[j] === 1'b1) ? r[j] : R_RESET[j];
+    end
+
     for (j = 0; j < 35; j = j + 1) begin : out
         if (j < 32) begin : lo
-            assign y0[j] = b[j];
+            assign y0[j] = b_shown[j];
         end else begin : hi
-            assign y1[j - 32] = b[j];
+            assign y1[j - 32] = b_shown[j];
         end
         if (j < 29) begin : rlo
-            assign y1[j + 3] = r[j];
+            assign y1[j + 3] = r_shown[j];
         end else begin : rhi
-            assign y2[j - 29] = r[j];
+            assign y2[j - 29] = r_shown[j];
         end
     end
 endmodule

@@ -1,18 +1,6 @@
-// Self-checking Icarus benches of lierz_logic (the RTL, or the synthesised netlist on the kit's cell
-// models), run by benches/logic_bench.py against the reference model benches/lierz_ref.py.
-//
-// lierz_logic_tb: the case player of benches/lierz_cosim.sv (`LIERZ_CASE compiled in) on a 250 MHz
-//   clock that starts low and rises first at 2 ns, the convention of benches/logic.inc. +expect=FILE
-//   holds the model's words, one line a cycle, {r, b} in hex; +cycles=N says how many. b is checked
-//   1 ns into data phase n, r 1 ns into zero phase n; a bit that is x or z counts as unknown.
-// lierz_logic_reset_tb: from power-up (every flip-flop unknown) with d unknown and mode at +mode=M:
-//   rst_n asserted before the first edge, held three cycles, released, ten cycles run, then asserted
-//   again in the middle of a data phase. b and r are checked every half period from 0.5 ns after the
-//   first assertion: no unknown bit; in reset, b at code 127 and r at the seed's zero-sum word, within
-//   0.5 ns of an asynchronous assertion. Compiled with LIERZ_RTL (the RTL), also the LFSR's escape from the all-zero state.
-// Each prints `failures = N` and `unknown = N`.
 `timescale 1ns / 1ps
 
+// case player against the reference model's words, one line a cycle, {r, b} in binary
 module lierz_logic_tb;
     reg         clk = 1'b0;
     wire [7:0]  d;
@@ -22,7 +10,7 @@ module lierz_logic_tb;
     lierz_player play (.ckl(clk), .d(d), .mode(mode), .rst_n(rst_n));
     lierz_logic  dut  (.clk(clk), .rst_n(rst_n), .mode(mode), .d(d), .b(b), .r(r));
 
-    always #2 clk = ~clk;
+    always #2 clk = ~clk;  // first rising edge at 2 ns, as in the co-simulation
 
     reg [69:0]   expect_word [0:4095];
     reg [1023:0] path;
@@ -44,15 +32,19 @@ module lierz_logic_tb;
             $display("error: give +expect=FILE and +cycles=N");
             $finish;
         end
-        $readmemh(path, expect_word);
+        $readmemb(path, expect_word);
         for (n = 0; n < cycles; n = n + 1) begin
+            // b 1 ns into data phase n; a word the model leaves unknown (before reset) is not checked
             @(posedge clk);
             #1;
-            unknown = unknown + count_x(b);
-            if (b !== expect_word[n][34:0]) begin
-                failures = failures + 1;
-                $display("cycle %0d: b %h, model %h", n, b, expect_word[n][34:0]);
+            if (expect_word[n][34:0] !== {35{1'bx}}) begin
+                unknown = unknown + count_x(b);
+                if (b !== expect_word[n][34:0]) begin
+                    failures = failures + 1;
+                    $display("cycle %0d: b %h, model %h", n, b, expect_word[n][34:0]);
+                end
             end
+            // r 1 ns into zero phase n
             #2;
             unknown = unknown + count_x(r);
             if (r !== expect_word[n][69:35]) begin
@@ -66,6 +58,7 @@ module lierz_logic_tb;
     end
 endmodule
 
+// reset test from power-up: every flip-flop and d unknown, mode at +mode=M
 module lierz_logic_reset_tb;
     localparam [34:0] B_RESET = 35'h780007fff;  // code 127: cells 0..14, 31..33 and the spare
     localparam [34:0] R_RESET = 35'h0531eace1;  // zero-sum word of the seed 16'hACE1
@@ -75,6 +68,7 @@ module lierz_logic_reset_tb;
     reg  [7:0]  d = 8'bx;
     reg         mode, rst_n = 1'bx;
     wire [34:0] b, r;
+    reg  [34:0] b_was, r_was;
     integer     failures = 0, unknown = 0, k, m;
 
     lierz_logic dut (.clk(clk), .rst_n(rst_n), .mode(mode), .d(d), .b(b), .r(r));
@@ -100,28 +94,73 @@ module lierz_logic_reset_tb;
         end
     endtask
 
+    // b and r must not move before their own launching edge
+    task still(input [34:0] b_then, input [34:0] r_then, input check_b, input check_r);
+        begin
+            if ((check_b && b !== b_then) || (check_r && r !== r_then)) begin
+                failures = failures + 1;
+                $display("%0t: moved before its edge: b %h (was %h) r %h (was %h)", $time, b, b_then, r, r_then);
+            end
+        end
+    endtask
+
     initial begin
         if (!$value$plusargs("mode=%d", m)) m = 1;
         mode = m[0];
-        #1.0 rst_n = 1'b0;                         // before the first rising edge (2 ns)
-        #0.5 look(1);
-        for (k = 0; k < 6; k = k + 1) begin        // three cycles in reset, every half period
+
+        // power-up in reset: b and r are known from the first falling edge (4 ns) on
+        #1.0 rst_n = 1'b0;
+        @(negedge clk) #0.5 look(1);
+        for (k = 0; k < 6; k = k + 1) begin
             #2 look(1);
         end
+
+        // release, then random codes
         @(negedge clk) rst_n = 1'b1;
-        for (k = 0; k < 20; k = k + 1) begin       // ten cycles: release, then random codes
+        for (k = 0; k < 10; k = k + 1) begin
             @(negedge clk) d = $random;
             #1 look(0);
             @(posedge clk) #1 look(0);
         end
-        @(posedge clk) #0.7 rst_n = 1'b0;          // asynchronous, mid data phase
-        #0.5 look(1);
+
+        // asserted in mid data phase: b moves at the falling edge, r at the rising edge
+        @(posedge clk) #0.7;
+        b_was = b;
+        r_was = r;
+        rst_n = 1'b0;
+        #0.5 still(b_was, r_was, 1, 1);
+        @(negedge clk) #0.5 still(b_was, r_was, 0, 1);
+        if (b !== B_RESET) begin
+            failures = failures + 1;
+            $display("%0t: b %h after the first falling edge in reset", $time, b);
+        end
+        @(posedge clk) #0.5 look(1);
+        #2 look(1);
+        @(negedge clk) rst_n = 1'b1;
+        for (k = 0; k < 4; k = k + 1) begin
+            @(negedge clk) d = $random;
+            #1 look(0);
+            @(posedge clk) #1 look(0);
+        end
+
+        // asserted in mid zero phase: r holds until the rising edge
+        @(negedge clk) #0.7;
+        b_was = b;
+        r_was = r;
+        rst_n = 1'b0;
+        #0.5 still(b_was, r_was, 1, 1);
+        @(posedge clk) #0.5 still(b_was, r_was, 1, 0);
+        if (r !== R_RESET) begin
+            failures = failures + 1;
+            $display("%0t: r %h after the first rising edge in reset", $time, r);
+        end
+        @(negedge clk) #0.5 look(1);
         #2 look(1);
         @(negedge clk) rst_n = 1'b1;
         repeat (4) @(posedge clk);
 `ifdef LIERZ_RTL
         begin
-            // The all-zero LFSR state, which only a disturbance reaches, reloads the seed.
+            // the all-zero LFSR state, which only a disturbance reaches, reloads the seed
             #1 dut.lfsr = 16'h0000;
             @(posedge clk) #1;
             if (m == 1 && r !== R_ZERO) begin

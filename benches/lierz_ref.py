@@ -7,15 +7,19 @@ cycle n is the n-th rising edge of the logic's clock (n = 0 the first after t = 
 n = 0), and its mode from 1 ns after rising edge n - 1, so rising edge n sees all three. Data phase n is
 clock high after rising edge n, zero phase n is clock low after it.
 
-The logic, per edge:
-  rising edge n   rst_n low: everything held in reset (asynchronous; it took hold at the falling edge
-                  before, so zero phase n - 1 already shows the reset pattern).
-                  Else the reset synchroniser shifts in a 1; if it was released before this edge:
-                  d_q <- d, r <- (synchronised mode ? zero word of the LFSR : b), LFSR steps.
-                  The mode synchroniser shifts on every edge, in reset too.
-  falling edge    b <- data word of d_q (code 127 while in reset).
-Latency: data phase n + 1 shows the d registered at rising edge n. The first rising edge that registers
-d is the second one after rst_n goes high, so the two vectors after a reset are swallowed.
+The logic, per edge (every register but the reset synchroniser resets synchronously):
+  falling edge    b <- data word of d_q, or code 127 if the synchroniser's output is low. A vector
+                  whose rst_n is 0 arrives at this edge and clears the synchroniser at once, after
+                  the B register has sampled it.
+  rising edge n   synchroniser low: d_q <- 127, r <- zero-sum word of the seed (in either mode),
+                  LFSR <- seed. Else d_q <- d, r <- (synchronised mode ? zero word of the LFSR : b),
+                  and the LFSR steps. The synchroniser then shifts in rst_n; the mode synchroniser
+                  shifts on every edge, in reset too.
+So a reset asserted with vector m leaves data phase m and zero phase m - 1 as they were: zero phases
+from m and data phases from m + 1 are at code 127. It releases two rising edges after rst_n goes high:
+the d of the two vectors after a reset is never registered. Latency: data phase n + 1 shows the d
+registered at rising edge n. Before the first edges in reset every register is unknown: a case's data
+phase 0 has no expected word (None).
 
 A case file (tests/cases/*.txt) holds one vector a line: three decimal columns `d mode rst_n`, with mode 1
 for DRRZ and 0 for NRZ, rst_n 0 holding the logic in reset. `//` starts a comment; blank lines are
@@ -24,7 +28,7 @@ skipped. After its last line a case holds its last vector for as long as the ben
 Usage:
   python3 benches/lierz_ref.py CASE [CYCLES]    table of cycle, data code, zero code, b and r words
   python3 benches/lierz_ref.py --svh CASE       the case as Verilog for the co-simulation's player
-  python3 benches/lierz_ref.py --check          self-test: LFSR period, zero sums, data-word codes
+  python3 benches/lierz_ref.py --check          self-test: LFSR period, zero sums, data-word codes, a reset
 """
 import sys
 from dataclasses import dataclass
@@ -88,11 +92,11 @@ def word_code(word):
 @dataclass
 class Cycle:
     n: int
-    data_code: int   # code shown in data phase n (ck high after rising edge n)
+    data_code: int   # code shown in data phase n (ck high after rising edge n); None if unknown
     zero_code: int   # code shown in zero phase n (ck low after rising edge n)
-    b: int           # b word during data phase n
+    b: int           # b word during data phase n; None if unknown
     r: int           # r word during zero phase n
-    reset: bool      # the logic was held in reset through this cycle's rising edge
+    reset: bool      # the registers took their reset values at this cycle's rising edge
     drrz: bool       # the synchronised mode that loaded r at this edge
 
 
@@ -100,33 +104,31 @@ def expect(vectors, cycles=None):
     """Expected data and zero phase of every cycle n < cycles (default: one a vector, plus two)."""
     cycles = len(vectors) + 2 if cycles is None else cycles
     vec = lambda n: vectors[min(n, len(vectors) - 1)]
-    b, r, lfsr, d_q = data_word(127), zero_word(SEED), SEED, 127
-    sync, mode_sync = [0, 0], [None, None]
+    b = r = lfsr = d_q = None            # power-up: unknown
+    sync, mode_sync = [0, 0], [None, None]  # vector 0 holds rst_n low from t = 0
     out = []
     for n in range(cycles):
         d, mode, rst_n = vec(n)
-        # Rising edge n (its b was set at the falling edge before it).
-        held = not rst_n or not sync[1]
-        drrz = mode_sync[1]
-        if not rst_n:
-            sync = [0, 0]
-            b, r, lfsr, d_q = data_word(127), zero_word(SEED), SEED, 127
+        # rising edge n (its b was set at the falling edge before it)
+        run, drrz = sync[1], mode_sync[1]
+        if not run:
+            r, lfsr, d_q = zero_word(SEED), SEED, 127
         else:
-            if sync[1]:
-                if drrz is None:
-                    raise ValueError(f"cycle {n}: the mode synchroniser is still unknown")
-                r = zero_word(lfsr) if drrz else b
-                lfsr = lfsr_next(lfsr)
-                d_q = d
-            sync = [1, sync[0]]
+            if drrz is None:
+                raise ValueError(f"cycle {n}: the mode synchroniser is still unknown")
+            r = zero_word(lfsr) if drrz else b
+            lfsr = lfsr_next(lfsr)
+            d_q = d
+        sync = [1, sync[0]] if rst_n else [0, 0]
         mode_sync = [mode, mode_sync[0]]
         b_phase = b
-        # Falling edge after rising edge n: vector n + 1 arrives; b loads d_q's word.
+        # falling edge after rising edge n: the B register samples the synchroniser, then vector n + 1
+        # arrives
+        b = data_word(d_q) if sync[1] else data_word(127)
         if not vec(n + 1)[2]:
-            b, r, lfsr, d_q, sync = data_word(127), zero_word(SEED), SEED, 127, [0, 0]
-        else:
-            b = data_word(d_q) if sync[1] else data_word(127)
-        out.append(Cycle(n, word_code(b_phase), word_code(r), b_phase, r, held, bool(drrz)))
+            sync = [0, 0]
+        data_code = None if b_phase is None else word_code(b_phase)
+        out.append(Cycle(n, data_code, word_code(r), b_phase, r, not run, bool(drrz)))
     return out
 
 
@@ -159,7 +161,16 @@ def check():
     for code in range(256):
         assert word_code(data_word(code)) == code, code
     assert data_word(127) == (((1 << 15) - 1) | 0b1111 << 31)
-    print("lfsr_period = 65535\nzero_sum_states = 65535\ndata_words = 256")
+    # a reset in vector 8 of an NRZ run: data phase 8 and zero phase 7 keep their code, zero phases
+    # 8 to 10 and data phases 9 to 11 show 127, and vector 11 is the first registered again
+    vectors = [(127, 0, 0)] * 2 + [(127, 0, 1)] * 2 + [(10 + n, 0, 1) for n in range(4)] + [(200, 0, 0)]
+    vectors += [(201, 0, 1), (202, 0, 1), (30, 0, 1), (31, 0, 1)]
+    cycles = expect(vectors)
+    assert cycles[0].data_code is None and cycles[0].zero_code == 127
+    assert [c.data_code for c in cycles[5:14]] == [10, 11, 12, 13, 127, 127, 127, 30, 31], cycles
+    assert [c.zero_code for c in cycles[5:14]] == [10, 11, 12, 127, 127, 127, 127, 30, 31], cycles
+    assert [c.reset for c in cycles[7:13]] == [False, True, True, True, False, False], cycles
+    print("lfsr_period = 65535\nzero_sum_states = 65535\ndata_words = 256\nreset_sequence = 1")
 
 
 def main(argv):
@@ -171,7 +182,8 @@ def main(argv):
         cycles = int(argv[1]) if len(argv) == 2 else None
         print("// n data_code zero_code b r reset drrz")
         for c in expect_case(argv[0], cycles):
-            print(f"{c.n} {c.data_code} {c.zero_code} {c.b:09x} {c.r:09x} {int(c.reset)} {int(c.drrz)}")
+            b = "x" * 9 if c.b is None else f"{c.b:09x}"
+            print(f"{c.n} {c.data_code} {c.zero_code} {b} {c.r:09x} {int(c.reset)} {int(c.drrz)}")
     else:
         sys.exit(__doc__)
 

@@ -13,9 +13,11 @@
 *   rising edge n (from t = 0 for n = 0), so rising edge n registers d of vector n; a change of mode in
 *   vector n is applied 1 ns after rising edge n - 1 (mid data phase: the design review's R3).
 *   Data phase n = ck high after rising edge n; zero phase n = ck low after it. Data phase n + 1 shows the
-*   d registered at rising edge n (latency one cycle). Reset is asynchronous and releases on the second
-*   rising edge after rst_n goes high, so the d of the two vectors after a reset is never registered;
-*   the mode of vector n (two synchronising flip-flops) first acts in zero phase n + 2.
+*   d registered at rising edge n (latency one cycle). rst_n clears the reset synchroniser at once and
+*   the registers reset at their next edges (zero phase n and data phase n + 1 for a reset in vector n);
+*   it releases two rising edges after rst_n goes high, so the d of the two vectors after a reset is
+*   never registered. The mode of vector n (two synchronising flip-flops) first acts in zero phase n + 2.
+*   Before the first edges in reset the registers are unknown, and their outputs sit at vdd/2.
 *   After its last vector a case holds that vector. Expected codes of every data and zero phase:
 *   `python3 benches/lierz_ref.py tests/cases/CASE.txt [CYCLES]`, or import expect_case from it.
 *
@@ -24,7 +26,7 @@
 * clock insertion delay and clock to output. The path from the ckl pin to the b and r pins is: 1 ps
 * sensing, 1 ps flip-flop, 10 ps d_cosim, tdl, half a 50 ps edge, a sky130_fd_sc_hd__buf_2 into its
 * pin's load (about 150 ps without tdl at tt with 6 fF). A bench sets tdl so that b and r reach the latch
-* inputs 150 ps (early) or 1.3 ns (late) after the latch's ck edge, and measures the arrival itself.
+* inputs at one end of the interface window, and measures the arrival itself.
 *
 * Subcircuits (all outputs are analog, swinging vss to vdd, driven by kit buf_2 cells):
 *   lierz_logic_CASE  vdd vss ckl b0..b34 r0..r34 params: tdl      the logic for one DAC

@@ -37,14 +37,20 @@ def run(program, args):
     return int(figures["failures"]), int(figures["unknown"])
 
 
+def expect_line(cycle):
+    """{r, b} in binary for $readmemb; b all x where the model leaves it unknown (before reset)."""
+    b = "x" * 35 if cycle.b is None else f"{cycle.b:035b}"
+    return f"{cycle.r:035b}{b}\n"
+
+
 def main():
     failures = unknown = broken = 0
     runs = []
     for case in CASES:
         vectors = lierz_ref.read_case(f"tests/cases/{case}.txt")
         cycles = len(vectors) + EXTRA
-        expect = LOGIC / f"expect_{case}.hex"
-        expect.write_text("".join(f"{(c.r << 35) | c.b:018x}\n" for c in lierz_ref.expect(vectors, cycles)))
+        expect = LOGIC / f"expect_{case}.bin"
+        expect.write_text("".join(expect_line(c) for c in lierz_ref.expect(vectors, cycles)))
         for view in ("rtl", "gate"):
             runs.append((LOGIC / f"tb_{view}_{case}.vvp", [f"+expect={expect}", f"+cycles={cycles}"]))
     for view in ("rtl", "gate"):

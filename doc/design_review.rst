@@ -115,8 +115,12 @@ are in the README's results, from the run named there.
      - 49 dfstp_1 flip-flops (1.15 ns clock to output in the slow library) leave b about 1.5 ns
        after ck at the flow's slow corner, past the window.
      - high
-     - No asynchronous set on the output path; the window's late end from the latch's own setup.
-     - Not built yet (pending: flow).
+     - Every register but the reset synchroniser resets synchronously: the netlist has no dfstp_1
+       left (95 dfxtp_1, 2 dfrtp_1 in the synchroniser). The window's late end is T/2 less the
+       latch's setup less the clock skew, with the setup from a latch bench.
+     - make logic (build/logic/lierz_logic.stat); latch bench, rows latch_setup_b, latch_setup_r,
+       latch_hold_b and latch_hold_r, every corner; function bench's late run at the late end, row
+       window_late_end. The flow's slack is not built yet (pending: flow).
    * - D3
      - The settling bench's device-current probes do not survive extraction, and the o-wire current
        carries the switch channel's charge.
@@ -143,5 +147,8 @@ are in the README's results, from the run named there.
      - A reset asserted during a zero phase changes r while the latches look at it: 9 and 12 LSB of
        error at the late end of the window.
      - medium
-     - Synchronous reset of the output registers; a mid-run reset in the function case.
-     - Not built yet (pending: flow, which carries the logic's change).
+     - Synchronous reset of the output registers, so that b and r move only at their own edges; a
+       reset in mid-run in each mode in the function case, rst_n falling at the start of a zero phase.
+     - Logic bench: the reset test asserts rst_n in mid data phase and in mid zero phase and fails if
+       b or r moves before its edge (rows logic, logic_reset). Function bench, both ends of the
+       window (rows function_tt, function).

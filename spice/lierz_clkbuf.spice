@@ -19,7 +19,7 @@
 * four corners (clocks bench).
 * ckl: four small inverters straight off the pin, tapered for the 100 fF; they put ckl about
 * 65 to 125 ps after ck over the corners, which centres the logic's outputs (0.3 to 0.8 ns after
-* ckl) in the latch window of 150 ps to 1.3 ns after ck.
+* ckl) in the latch window, from 150 ps after ck to the latch's setup before the next edge.
 *
 * Geometry: L = 0.15 um; wide devices in fingers of equal width with drains inside; contacted
 * diffusion 0.29 um at an outer edge, 0.28 um between two gates (the cells' convention).

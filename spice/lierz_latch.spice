@@ -16,8 +16,9 @@
 *      sits at the output node and the data device at the rail: the data has settled long before
 *      the edge, so the inner node is already charged and the clock-to-output delay is one stack's.
 *      The input the latch is not looking at may change freely: its stacks are cut by their
-*      clocked devices, which is what the logic's window (b and r change 150 ps to 1.3 ns after
-*      the edge that launches them, the architecture, section Timing) relies on.
+*      clocked devices, which is what the logic's window (b and r change from 150 ps after the
+*      edge that launches them to the latch's setup before the opposite edge, about 1.95 ns; the
+*      architecture, section Timing) relies on.
 *   2. the crossing-point driver (the design review's R2): two NOR gates, cross-coupled,
 *      sp = NOR(y, sn) and sn = NOR(x, sp). A gate rises only once the other gate has fallen
 *      below the threshold of the cross NMOS that holds it low, and then through a series PMOS

@@ -277,11 +277,11 @@ CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 
 What stands open is in `signoff/pending`, which `make test` prints: the model's dynamic part and the
 agreement bench (rows agreement, sfdr_model and drrz_gain), the logic's OpenROAD flow (rows
-flow_violations and flow_slack, with the logic's synchronous reset), the second circuit fault, the
-output capacitance at the fast hot crossings, and three of the plan's budgets: the CPU time of the power
-bench's logic deck and of the settling deck (8.0 and up to 5.4 minutes against 5), start-up at ss_hot
-(1.06 us against 1 us; the row's limit is 2 us), since the 40 pF that holds vbc through an MSB step
-settles through the vbc branch, and the static switch source node at ss_cold (0.97 V against 0.9 V).
+flow_violations and flow_slack), the second circuit fault, the output capacitance at the fast hot
+crossings, and three of the plan's budgets: the CPU time of the power bench's logic deck and of the
+settling deck (8.0 and up to 5.4 minutes against 5), start-up at ss_hot (1.06 us against 1 us; the
+row's limit is 2 us), since the 40 pF that holds vbc through an MSB step settles through the vbc
+branch, and the static switch source node at ss_cold (0.97 V against 0.9 V).
 The bias-step row holds with little margin: 0.187 mV at ss_cold_rlow in run D, 0.194 mV with tighter
 tolerances (section Simulation time), against 0.2 mV. The mismatch samples of run D are a new draw of
 the same seeds, since the simulated array lost its dummies (run B: INL 0.216, DNL 0.122 LSB, unit

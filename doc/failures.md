@@ -259,3 +259,37 @@ Figures from signoff/lierz_array.toml and from private runs of the extracted arr
   line jogs out to a quarter of the slot and a vss line on metal 4, tied to the metal 3 shield, runs
   between every two gate lines: 20 mV at tt and vbc 0.14 mV, with the driver unchanged (settling bench,
   extracted array).
+
+## Logic reset and the latch window
+
+- **The output registers reset asynchronously.** What failed: 49 dfstp_1 in the first netlist (1.15 ns
+  from clock to output in ss_100C_1v60) left the half-period path from d_q to B without slack at the
+  flow's slow corner (design review D2), and a reset that arrived during a zero phase moved r while the
+  latches looked at it: 9 and 12 LSB in the function bench's late run (D6, tt). Cause: every register
+  reset asynchronously on the synchroniser's output, and the bits that reset to 1 became set flip-flops.
+  Fix: the synchroniser alone keeps its asynchronous clear, and every other register resets
+  synchronously on its output: 95 dfxtp_1 and 2 dfrtp_1 instead of 49 dfstp_1, 30 dfrtp_1, 16 dfrtn_1
+  and 2 dfxtp_1 (make logic). The reset test asserts rst_n in mid data phase and in mid zero phase and
+  fails if b or r moves before its own edge; the asynchronous RTL fails it 4 times.
+- **The RTL bench saw r unknown in the first zero phase.** With the synchronous reset, the RTL's r was
+  unknown in zero phase 0 of every case (35 bits each), the netlist's was not. Cause: the case player
+  set rst_n low at time 0 in an initial block, before the RTL's `always_ff @(posedge clk or negedge
+  rst_n)` waited on it, so the synchroniser missed the fall and stayed unknown until the first rising
+  edge, where r sampled it. Fix: the player applies vector 0 at 1 ps.
+- **Unknown registers reached the latches as ones and zeros.** Before their first edges in reset the
+  registers are unknown. d_cosim passed an unknown r to its bridge, which drove the output driver's
+  input at vdd/2 and its output high, and reported b as 0, so every r input sat at 1 from 0.3 to 2.4 ns
+  and every b at 0 until 4.4 ns (a deck of the co-simulated logic alone, tt): two full-scale swings
+  before reset took hold, where the asynchronous reset had shown the reset words from 0.4 ns. Fix: the
+  co-simulation's top shows an unknown bit at its reset level, so the transistors start as they did;
+  the logic bench still counts every unknown bit.
+- **The latch's hold search was not monotonic at a 5 ps criterion.** The first criterion let the
+  output crossing move by 5 ps, the array's cell-to-cell skew budget. An input that moves within about
+  60 ps of the closing edge, the way that the output goes at that edge, delays the crossing by up to
+  6.3 ps (tt), and the crossing comes back within 2 ps further from the edge; the bisection landed in
+  that region and gave -11.6 ps for the hold of r, where a sweep passed from -43 ps on. Fix: a 15 ps
+  criterion, the shift that moves 4.7 fC of an MSB cell's current, as much as the cell_charge row
+  allows a hand-over: hold -63.3 ps for b and for r at tt.
+- **A 50 ps step moved the latch's figures by up to 6 ps.** With `tran 50p` (also ngspice's largest
+  step) the setup of r read 38.2 ps against 32.3 ps with 2 ps steps, and 20 ps steps were still 2 ps
+  off; 10 ps steps agree within 0.1 ps (tt), at 56 s of CPU time against 193 s.
