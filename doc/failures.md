@@ -286,8 +286,8 @@ Figures from signoff/lierz_array.toml and from private runs of the extracted arr
 - **The latch's hold search was not monotonic at a 5 ps criterion.** The first criterion let the
   output crossing move by 5 ps, the array's cell-to-cell skew budget. An input that moves within about
   60 ps of the closing edge, the way that the output goes at that edge, delays the crossing by up to
-  6.3 ps (tt), and the crossing comes back within 2 ps further from the edge; the bisection landed in
-  that region and gave -11.6 ps for the hold of r, where a sweep passed from -43 ps on. Fix: a 15 ps
+  6.3 ps (tt), while a move 43 ps before that edge shifted it by under 1 ps for r falling; the
+  bisection landed in that region and gave -11.6 ps for the hold of r, where -43 ps passed. Fix: a 15 ps
   criterion, the shift that moves 4.7 fC of an MSB cell's current, as much as the cell_charge row
   allows a hand-over: hold -63.3 ps for b and for r at tt.
 - **A 50 ps step moved the latch's figures by up to 6 ps.** With `tran 50p` (also ngspice's largest
