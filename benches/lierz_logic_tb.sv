@@ -123,18 +123,20 @@ module lierz_logic_reset_tb;
             @(posedge clk) #1 look(0);
         end
 
-        // asserted in mid data phase: b moves at the falling edge, r at the rising edge
+        // asserted in mid data phase: r moves at the rising edge; b plays the sample already
+        // registered at the falling edge, then code 127 from d_q's reset
         @(posedge clk) #0.7;
         b_was = b;
         r_was = r;
         rst_n = 1'b0;
         #0.5 still(b_was, r_was, 1, 1);
         @(negedge clk) #0.5 still(b_was, r_was, 0, 1);
-        if (b !== B_RESET) begin
+        @(posedge clk) #0.5;
+        if (r !== R_RESET) begin
             failures = failures + 1;
-            $display("%0t: b %h after the first falling edge in reset", $time, b);
+            $display("%0t: r %h after the first rising edge in reset", $time, r);
         end
-        @(posedge clk) #0.5 look(1);
+        @(negedge clk) #0.5 look(1);
         #2 look(1);
         @(negedge clk) rst_n = 1'b1;
         for (k = 0; k < 4; k = k + 1) begin

@@ -8,9 +8,8 @@ n = 0), and its mode from 1 ns after rising edge n - 1, so rising edge n sees al
 clock high after rising edge n, zero phase n is clock low after it.
 
 The logic, per edge (every register but the reset synchroniser resets synchronously):
-  falling edge    b <- data word of d_q, or code 127 if the synchroniser's output is low. A vector
-                  whose rst_n is 0 arrives at this edge and clears the synchroniser at once, after
-                  the B register has sampled it.
+  falling edge    b <- data word of d_q (d_q holds 127 from the first rising edge in reset). A
+                  vector whose rst_n is 0 arrives at this edge and clears the synchroniser at once.
   rising edge n   synchroniser low: d_q <- 127, r <- zero-sum word of the seed (in either mode),
                   LFSR <- seed. Else d_q <- d, r <- (synchronised mode ? zero word of the LFSR : b),
                   and the LFSR steps. The synchroniser then shifts in rst_n; the mode synchroniser
@@ -122,9 +121,8 @@ def expect(vectors, cycles=None):
         sync = [1, sync[0]] if rst_n else [0, 0]
         mode_sync = [mode, mode_sync[0]]
         b_phase = b
-        # falling edge after rising edge n: the B register samples the synchroniser, then vector n + 1
-        # arrives
-        b = data_word(d_q) if sync[1] else data_word(127)
+        # falling edge after rising edge n, then vector n + 1 arrives
+        b = data_word(d_q)
         if not vec(n + 1)[2]:
             sync = [0, 0]
         data_code = None if b_phase is None else word_code(b_phase)

@@ -1,16 +1,16 @@
 # Offsets from the clocks bench on the extracted array, least and greatest over its corners: the clk pin to
 # ckl (the logic's clk port), and ckl to ck at the 35 latches, both edges; the skew is its ck/ckb skew. The
-# latch's setup and hold at its b and r inputs come from the latch bench, the larger of ss_hot and ff_cold
-# (a negative hold lets the input change before the closing edge). The window's early end is the
-# architecture's (section Timing). All in ns.
+# latch's setup and hold at its b and r inputs are the bounds that the latch bench's rows hold at every
+# corner (its worst: setup 46.6 ps, hold -53.8 ps). The window's early end is the architecture's (section
+# Timing). All in ns.
 set period        4.0
 set clk_to_ckl    {0.177 0.273}
 set ckl_to_ck     {-0.125 -0.065}
 set ck_skew       0.0047
-set latch_setup_b 0.0365
-set latch_setup_r 0.0466
-set latch_hold_b  -0.0538
-set latch_hold_r  -0.0539
+set latch_setup_b 0.050
+set latch_setup_r 0.050
+set latch_hold_b  0.0
+set latch_hold_r  0.0
 set window_early  0.150
 
 # clocks

@@ -36,7 +36,6 @@ module lierz_logic (
         lfsr_next = {s[14:0], s[15] ^ s[13] ^ s[12] ^ s[10]};
     endfunction
 
-    localparam logic [34:0] B_RESET = data_word(8'd127);
     localparam logic [34:0] R_RESET = zero_word(SEED);
 
     // reset synchroniser: asserts at once, releases on the second rising edge
@@ -56,14 +55,16 @@ module lierz_logic (
     // to output in the slow library, and any asynchronous reset would move b or r in mid-run while
     // the latches look at them.
 
-    // input register
-    logic [7:0] d_q;
+    // input register, decoded: the decoder sits in the half period that d has from the clk pin's
+    // falling edge, so that B below is a plain copy on its own half-period path
+    logic [34:0] d_q;
     always_ff @(posedge clk)
-        d_q <= run ? d : 8'd127;
+        d_q <= data_word(run ? d : 8'd127);
 
-    // B register on the falling edge: b moves while the latches look at r
+    // B register on the falling edge: b moves while the latches look at r. It resets through d_q,
+    // which holds code 127 from the first rising edge in reset.
     always_ff @(negedge clk)
-        b <= run ? data_word(d_q) : B_RESET;
+        b <= d_q;
 
     // LFSR; the all-zero state, which only a disturbance reaches, reloads the seed
     logic [15:0] lfsr;
