@@ -73,9 +73,10 @@ def sfdr(x, cycles, tone):
     return 20 * math.log10(fundamental / others[spur]), spur_bin, fundamental
 
 
-def record_codes(case, t0, first_edge, period, cycles, tone_codes):
+def record_codes(case, t0, first_edge, period, cycles, tone_codes, nrz=False):
     """Data-phase codes of the record's cycles, by the bench's convention: cycle n's clock pin edge is at
-    first_edge + n periods, and the reference model gives the code shown after it."""
+    first_edge + n periods, and the reference model gives the code shown after it. Every cycle of the
+    record is in DRRZ, or with nrz in NRZ."""
     import lierz_ref
 
     first = (t0 - first_edge) / period
@@ -88,8 +89,8 @@ def record_codes(case, t0, first_edge, period, cycles, tone_codes):
     except (OSError, ValueError) as error:
         raise SystemExit(f"spectrum.py: {error}")
     codes = np.array([c.data_code for c in shown])
-    if any(c.reset or not c.drrz for c in shown):
-        raise SystemExit("spectrum.py: the record holds cycles in reset or in NRZ")
+    if any(c.reset or c.drrz == nrz for c in shown):
+        raise SystemExit(f"spectrum.py: the record holds cycles in reset or in {'DRRZ' if nrz else 'NRZ'}")
     if len(tone) != cycles or not any(np.array_equal(codes, np.roll(tone, -k)) for k in range(cycles)):
         raise SystemExit(f"spectrum.py: the record's codes from {case} are not one whole period of {tone_codes}")
     return codes
@@ -107,11 +108,12 @@ def read_codes(path):
     return np.array(codes)
 
 
-def drrz_means(levels, delay, period, per_cycle):
+def drrz_means(levels, delay, period, per_cycle, hold=None):
     """Interval means of the ideal DRRZ waveform, periodic in the record: data phase m at levels[m] from
-    m periods + delay for half a period, zero phase at 0, averaged over each 1/per_cycle period."""
+    m periods + delay for half a period (or for hold, a whole period in NRZ), zero phase at 0, averaged
+    over each 1/per_cycle period."""
     cycles = len(levels)
-    half = period / 2
+    half = period / 2 if hold is None else hold
     before = np.concatenate(([0.0], np.cumsum(levels * half)))
     edges = np.arange(cycles * per_cycle + 1) * (period / per_cycle) - delay
     m = np.floor(edges / period).astype(int)
@@ -138,16 +140,17 @@ def golden_min(cost, low, high, tol):
     return (a + b) / 2
 
 
-def added_spur(x, codes, period, per_cycle, tone):
-    """Largest bin in (0, fs/2] but the tone's of the record less the fitted ideal pattern, in dB under the
-    record's fundamental; its bin; the delay and the gain (volts per code) of the fit."""
+def residual(x, codes, period, per_cycle, tone, hold=None):
+    """The record's bins in (0, fs/2] less those of the ideal pattern (DRRZ, or held for hold in each
+    period) through the delay and gain that fit best (volts per code), over the record's fundamental;
+    the delay and the gain."""
     cycles = len(codes)
     band = slice(1, cycles // 2 + 1)
     record = np.fft.rfft(x)[band]
     levels = codes - 127.5
 
     def fit(delay):
-        ideal = np.fft.rfft(drrz_means(levels, delay, period, per_cycle))[band]
+        ideal = np.fft.rfft(drrz_means(levels, delay, period, per_cycle, hold))[band]
         gain = max(0.0, np.vdot(ideal, record).real / np.vdot(ideal, ideal).real)
         return gain, record - gain * ideal
 
@@ -160,14 +163,20 @@ def added_spur(x, codes, period, per_cycle, tone):
     if min(delay - low, high - delay) < 1e-12:
         raise SystemExit(f"spectrum.py: the best delay ({delay * 1e9:.3f} ns) lies at the end of its window: "
                          "the record is not where the bench's cycle convention puts its pattern")
-    gain, residual = fit(delay)
+    gain, rest = fit(delay)
     if not gain > 0:
         raise SystemExit("spectrum.py: the record does not follow its pattern (no positive gain fits)")
-    fundamental = abs(record[tone - 1])
-    spurs = np.abs(np.delete(residual, tone - 1))
+    return rest / abs(record[tone - 1]), delay, gain
+
+
+def added_spur(x, codes, period, per_cycle, tone, hold=None):
+    """Largest bin in (0, fs/2] but the tone's of the record less the fitted ideal pattern, in dB under the
+    record's fundamental; its bin; the delay and the gain of the fit."""
+    rest, delay, gain = residual(x, codes, period, per_cycle, tone, hold)
+    spurs = np.abs(np.delete(rest, tone - 1))
     worst = int(np.argmax(spurs))
     worst_bin = worst + 1 if worst + 1 < tone else worst + 2
-    return 20 * math.log10(max(spurs[worst], 1e-300) / fundamental), worst_bin, delay, gain
+    return 20 * math.log10(max(spurs[worst], 1e-300)), worst_bin, delay, gain
 
 
 def main():
@@ -181,6 +190,7 @@ def main():
     parser.add_argument("--case", default=os.path.join(ROOT, "tests/cases/sfdr.txt"), help="the case the bench plays")
     parser.add_argument("--tone-codes", default=os.path.join(ROOT, "tests/cases/sine_31of128.txt"))
     parser.add_argument("--first-edge", type=float, default=2.0037e-9, help="clock pin's first rising edge, s")
+    parser.add_argument("--nrz", action="store_true", help="the record is in NRZ: its ideal pattern holds each code")
     parser.add_argument("--png", help="draw the spectrum into this file")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
@@ -194,8 +204,9 @@ def main():
     print(f"spur_bin = {spur_bin}")
     print(f"fund_mv = {2e3 * fundamental:.3f}")
 
-    codes = record_codes(args.case, args.t0, args.first_edge, args.period, args.cycles, args.tone_codes)
-    added, added_bin, delay, gain = added_spur(x, codes, args.period, args.per_cycle, args.tone)
+    codes = record_codes(args.case, args.t0, args.first_edge, args.period, args.cycles, args.tone_codes, args.nrz)
+    added, added_bin, delay, gain = added_spur(x, codes, args.period, args.per_cycle, args.tone,
+                                               args.period if args.nrz else None)
     print(f"added_spur_dbc = {added:.3f}")
     print(f"added_spur_bin = {added_bin}")
     print(f"pattern_delay_ns = {delay * 1e9:.4f}")
