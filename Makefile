@@ -105,6 +105,17 @@ sfdr: all
 	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 54.0037e-9 --png doc/spectrum_tt.png \
 	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (extracted array)"
 
+# the model's records too long for CI: linearity over more samples than CI's, tones of 1 to 63 cycles
+# in DRRZ and NRZ, the model's spectra; written to doc/model_records.md and doc/*.png
+SWEEP        := build/sweep
+SWEEP_SAMPLES ?= 60
+.PHONY: sweep
+sweep: all
+	signoff sim signoff/lierz.toml model --corner tt --samples 0 --out $(SWEEP)/nominal
+	signoff sim signoff/lierz.toml model --corner tt --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEP)/samples
+	python3 benches/sweep.py --nominal $(SWEEP)/nominal/spec/model/tt --samples $(SWEEP)/samples/spec/model \
+	    --work $(SWEEP)/tones
+
 # model bench tests
 .PHONY: model-test
 model-test:
