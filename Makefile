@@ -105,14 +105,37 @@ sfdr: all
 	python3 benches/spectrum.py $(SFDR_RUN)/sfdr.dat --t0 54.0037e-9 --png doc/spectrum_tt.png \
 	    --title "Lierz, 60.55 MHz at 250 MS/s, DRRZ, tt (extracted array)"
 
+# the datasheet's transistor plots, outside CI (make -j4 plots runs them side by side); the DRRZ
+# spectrum is make sfdr's
+PLOTS := build/plots
+.PHONY: plots plot-settling plot-zout plot-nrz datasheet
+plots: sfdr plot-settling plot-zout plot-nrz
+plot-settling: all
+	signoff sim signoff/lierz.toml settling --corner tt --out $(PLOTS)/settling
+	python3 doc/plots.py settling $(PLOTS)/settling/spec/settling/tt doc/settling_tt.png \
+	    --title "Lierz: full MSB step, codes 0 to 248, NRZ, tt (extracted array)"
+plot-zout: all
+	signoff sim signoff/lierz_array.toml zout --corner ss_hot --out $(PLOTS)/zout
+	python3 doc/plots.py zout $(PLOTS)/zout/spec/zout/ss_hot doc/zout_ss_hot.png \
+	    --title "Lierz: an MSB cell's output impedance, ss_hot (extracted array)"
+plot-nrz: all $(LOGIC)/lierz_cosim_sfdr_nrz.vvp
+	signoff sim signoff/lierz.toml model --corner tt --samples 0 --out $(PLOTS)/model
+	python3 doc/plots.py nrz $(PLOTS)/model/spec/model/tt doc/spectrum_nrz_tt.png \
+	    --title "Lierz, 60.55 MHz at 250 MS/s, NRZ, tt (extracted array)"
+
+# the datasheet from a sign-off run in build/signoff: make datasheet RUN="what the run was" LABEL="its short name"
+datasheet:
+	python3 doc/datasheet.py --signoff build/signoff --run "$(RUN)" --label "$(LABEL)" --out doc/datasheet.md
+
 # the model's records too long for CI: linearity over more samples than CI's, tones of 1 to 63 cycles
 # in DRRZ and NRZ, the model's spectra; written to doc/model_records.md and doc/*.png
 SWEEP        := build/sweep
 SWEEP_SAMPLES ?= 60
+SWEEP_JOBS ?= 4
 .PHONY: sweep
 sweep: all
 	signoff sim signoff/lierz.toml model --corner tt --samples 0 --out $(SWEEP)/nominal
-	signoff sim signoff/lierz.toml model --corner tt --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEP)/samples
+	signoff sim signoff/lierz.toml model --corner tt --samples $(SWEEP_SAMPLES) -j $(SWEEP_JOBS) --out $(SWEEP)/samples
 	python3 benches/sweep.py --nominal $(SWEEP)/nominal/spec/model/tt --samples $(SWEEP)/samples/spec/model \
 	    --work $(SWEEP)/tones
 

@@ -1,24 +1,9 @@
 #!/usr/bin/env python3
-"""The function bench: largest error of any settled half period against the ideal line, with the logic's
-outputs at the early and at the late end of the interface window.
-
-signoff runs this command at each corner with SIGNOFF_HEADER and SIGNOFF_NETLIST (the DAC's blocks), in
-SIGNOFF_DIR. It writes benches/function.sp twice into that folder, once for each end of the window, runs
-both side by side (one ngspice thread each; ngspice holds one co-simulated Icarus program a process, and
-two DACs in one deck cost more than two runs of one), and judges both.
-
-Each run writes function.dat: the differential output, and for cells 0, 15 and 33 the latch's ck, b and r.
-Expected codes come sample by sample from the logic's reference model (benches/lierz_ref.py) on the same
-case, mode change included: a data phase at its code; a zero phase at code 127 in DRRZ and at the sample's
-own code in NRZ. Each half period's level is the mean over its last 0.3 ns. The ideal line runs through
-the mean levels of the data phases at codes 0 and 255 of the same run; errors are in LSB of that line.
-Every half period from the first after the case's first reset to the end of the case is judged, in both
-runs, the half periods of a reset in mid-run included.
-
-Prints max_error_lsb (worst of both runs), each run's own worst, and the interface window that the logic's
-outputs actually met at the latch inputs (b after its latch's falling ck, r after its rising ck):
-win_early_min_ps, win_early_max_ps, win_late_min_ps, win_late_max_ps; and the window's late end at this
-corner (win_late_end_ps) with how far past it the latest change came (win_late_past_end_ps).
+"""Each half period's level is the mean over its last 0.3 ns, judged against the reference model's code
+(a zero phase at 127 in DRRZ and at the sample's own code in NRZ) on the line through the same run's
+data phases at codes 0 and 255, from the first half period after the case's first reset, mid-run resets
+included. The two ends of the window run as two one-DAC decks side by side: ngspice holds one
+co-simulated Icarus program a process, and two DACs in one deck cost more than two runs of one.
 """
 import os
 import re

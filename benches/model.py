@@ -277,8 +277,12 @@ def stimulus(case):
     """The latch inputs of each cycle of a case, as the logic gives them (benches/lierz_ref.py), with the
     reset words before cycle 0."""
     cycles = lierz_ref.expect_case(str(case), RECORD_FIRST + CYCLES + 1)
-    lines = [f"{lierz_ref.data_word(127):09x} {lierz_ref.zero_word(lierz_ref.SEED):09x}"]
-    lines += [f"{c.b:09x} {c.r:09x}" for c in cycles]
+    b, r = lierz_ref.data_word(127), lierz_ref.zero_word(lierz_ref.SEED)
+    lines = [f"{b:09x} {r:09x}"]
+    for c in cycles:
+        # the reference leaves a register unknown until its first edge in reset: the reset word holds
+        b, r = (b if c.b is None else c.b), (r if c.r is None else c.r)
+        lines.append(f"{b:09x} {r:09x}")
     return "\n".join(lines) + "\n"
 
 

@@ -22,8 +22,10 @@ are in the README's results, from the run named there.
      - high
      - The interface window is measured at each latch input against its own ck; the clock buffer's
        ckl-to-ck offsets per corner become the flow's clock latency.
-     - Function bench at both ends of the window (win_early, win_late); clocks bench; flow bench,
-       whose SDC takes the offsets as the latches' clock latency (worst_slack_ns).
+     - Function bench at both ends of the window: 150 ps after the closing edge, and the late end
+       that the latch bench sets (T/2 less the latch's setup less the skew, row window_late_end);
+       clocks bench; flow bench, whose SDC takes the offsets as the latches' clock latency and the
+       latch rows' bounds as its setup and hold (row flow_slack).
    * - R2
      - ss_cold, NRZ step 0 to 248: a crossing near vdd/2 leaves both PMOS switches off for about 30 ps,
        the switch source node jumps and the cell currents move for hundreds of ns.
@@ -53,8 +55,9 @@ are in the README's results, from the run named there.
      - low
      - The budget states HD3 as an amplitude ratio (-96 dBc at 100 kohm); Z_o stays budgeted for
        pulse shape and settling.
-     - zout bench on the extracted array, row zout. HD3 from R_o and C_o in the model is not built
-       yet (pending: model).
+     - zout bench on the extracted array, row zout. The model carries each cell's pin admittance as
+       it is steered, from the model bench's AC runs; its tones of 1 to 63 cycles (make sweep, the
+       model records) show what R_o and C_o leave.
    * - R6
      - At ss_hot, 30.4 ohm loads with their poly capacitance and a six-stage clock path took
        settling to about 1.4 ns.
@@ -92,8 +95,11 @@ are in the README's results, from the run named there.
      - A model of currents, Z_o and skew alone stays near the pattern's 61 dBc whatever the switches
        do.
      - medium
-     - Each modelled cell gets a switching-error term from block transients.
-     - Not built yet (pending: model).
+     - Each modelled cell gets a switching-error term from block transients: delay by edge,
+       direction and input history, the charge of each side, a shift with the number of cells
+       switching, its skew (the switching transient of the model bench).
+     - Model bench, rows added_spur_model and added_spur_model_nrz; agreement bench, row
+       agreement_added_spur; the planted fault latch_clock_at_rail, which moves the model's NRZ spur.
    * - S5
      - d is registered after the clock buffer and the logic's clock tree, with no timing at the clk
        pin.
@@ -120,7 +126,8 @@ are in the README's results, from the run named there.
        latch's setup less the clock skew, with the setup from a latch bench.
      - make logic (build/logic/lierz_logic.stat); latch bench, rows latch_setup_b, latch_setup_r,
        latch_hold_b and latch_hold_r, every corner; function bench's late run at the late end, row
-       window_late_end. The flow's slack is not built yet (pending: flow).
+       window_late_end. Flow bench, row flow_slack: met by 10 ps at the slow corner once the decoder
+       moved ahead of d_q (three attempts in the failure notes).
    * - D3
      - The settling bench's device-current probes do not survive extraction, and the o-wire current
        carries the switch channel's charge.
@@ -133,8 +140,9 @@ are in the README's results, from the run named there.
        circuit.
      - medium
      - The sfdr post also prints the largest spur that the circuit adds to its pattern.
-     - sfdr bench (added_spur_dbc); make spectrum-test. The agreement row on the added spur is not
-       built yet (pending: model).
+     - sfdr bench (added_spur_dbc); make spectrum-test; agreement bench, rows agreement (SFDR) and
+       agreement_added_spur (the added spurs of model and transistors within 3 dB); model bench,
+       rows added_spur_model and added_spur_model_nrz, which read the pattern's gain of DRRZ.
    * - D5
      - o wires across the grid would take C_o past 26 fF and Z_o under 100 kohm; gate nets across it
        would load the latch.

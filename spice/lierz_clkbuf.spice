@@ -1,25 +1,10 @@
-* lierz_clkbuf: the clock buffer of Lierz (the architecture, sections Blocks and ports, Timing).
+* Lierz clock buffer (the architecture, sections Blocks and ports, Timing).
 *
-* Ports: vdd vss clk ck ckb ckl
-*   clk: the clock pin (driven through 50 ohm by the bench).
-*   ck, ckb: the latches' clocks, each into the top level's tree (16 ohm and 25 fF trunk, then
-*     1.3 ohm and 1 fF to each of the 35 latches, whose clocked devices put 9 um of gate, about
-*     13 fF, on each net): about 0.55 pF a net.
-*   ckl: the logic's clock (about 300 kit flip-flops on their own tree; about 100 fF for now).
-*
-* Two stages from the pin to the latches:
-*   1. pin stage: p = not clk through an inverter, q = clk through an always-on transmission
-*      gate sized to the inverter's delay, and a cross-coupled inverter pair between p and q
-*      that pulls their crossings together.
-*   2. ck/ckb split: two equal inverters, ck = not p, ckb = not q.
-* The inverter and the transmission gate do not delay a rising and a falling edge alike: the
-* inverter's pull-up P/N ratio (3) and the gate's PMOS (3x its NMOS) are set so that p and q
-* cross together on both edges, and the split's P/N ratio (2.6) so that ck rises as fast as
-* ckb falls. Skew at the latches stays under 5 ps and the duty within 50 +- 0.2% over the
-* four corners (clocks bench).
-* ckl: four small inverters straight off the pin, tapered for the 100 fF; they put ckl about
-* 65 to 125 ps after ck over the corners, which centres the logic's outputs (0.3 to 0.8 ns after
-* ckl) in the latch window, from 150 ps after ck to the latch's setup before the next edge.
+* p and q must cross together on both edges, but an inverter and a transmission gate do not delay
+* a rising and a falling edge alike; the P/N ratios below are set for that. ckl is timed from the
+* pin, not from the loaded ck net, and reaches the logic 65 to 125 ps after ck reaches the latches
+* (clocks bench); the flow's SDC takes that offset. The bench loads ckl with 100 fF, about five
+* times the routed clock tree's root.
 *
 * Geometry: L = 0.15 um; wide devices in fingers of equal width with drains inside; contacted
 * diffusion 0.29 um at an outer edge, 0.28 um between two gates (the cells' convention).
@@ -41,8 +26,9 @@ xpxq q   p   vdd vdd sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 nf=2 ad=1.05 as=2.17 
 xnxp p   q   vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
 xpxp p   q   vdd vdd sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 nf=2 ad=1.05 as=2.17 pd=8.06 ps=16.2
 
-* ck/ckb split: 24 um NMOS and 62.4 um PMOS (P/N 2.6) drive about 0.55 pF with 10-90 edges of
-* about 85 ps (typical) and 100 ps (ss_hot), which keeps the latches' clock-to-output short.
+* ck/ckb split: 24 um NMOS and 62.4 um PMOS (P/N 2.6, so that ck rises as fast as ckb falls) drive
+* about 0.55 pF a net (35 latches at 13 fF and the tree) with 10-90 edges of about 85 ps (typical)
+* and 100 ps (ss_hot), which keeps the latches' clock-to-output short.
 xn2  ck  p   vss vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 nf=6  ad=3.36 as=4.56 pd=25.7 ps=34.3
 xp2  ck  p   vdd vdd sky130_fd_pr__pfet_01v8 w=62.4 l=0.15 nf=12 ad=8.74 as=10.3 pd=65.8 ps=76.8
 xn3  ckb q   vss vss sky130_fd_pr__nfet_01v8 w=24   l=0.15 nf=6  ad=3.36 as=4.56 pd=25.7 ps=34.3

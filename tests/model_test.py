@@ -384,7 +384,10 @@ def reference_rest(mode, delays, shifts=None):
     last[1] = state.copy()
     times, steps = [], []
     for c in cycles:
-        for edge, word, te in ((0, bits(c.b), first + c.n * period), (1, bits(c.r), first + c.n * period + period / 2)):
+        # a register the reference leaves unknown before its first edge in reset holds its reset word
+        b = last[0] if c.b is None else bits(c.b)
+        r = last[1] if c.r is None else bits(c.r)
+        for edge, word, te in ((0, b, first + c.n * period), (1, r, first + c.n * period + period / 2)):
             n = int(np.sum(word[:31] != state[:31]))
             for j in np.nonzero(word != state)[0]:
                 k = 4 * edge + 2 * (1 - word[j]) + int(word[j] != last[edge][j])

@@ -40,7 +40,9 @@ def drrz_record(delay=0.43e-9, lsb=LSB, offset=0.3e-3, end=580e-9, edge=1e-15):
     times, levels = [0.0], [offset]
     for cycle in shown:
         start = FIRST_EDGE + cycle.n * PERIOD + delay
-        for at, level in ((start, (cycle.data_code - 127) * lsb), (start + PERIOD / 2, 0.0)):
+        # data phase 0 is unknown before the logic's first edge: the output sits at mid-scale
+        code = 127 if cycle.data_code is None else cycle.data_code
+        for at, level in ((start, (code - 127) * lsb), (start + PERIOD / 2, 0.0)):
             if 0 < at - edge / 2 and at + edge / 2 < end:
                 times += [at - edge / 2, at + edge / 2]
                 levels += [levels[-1], level + offset]

@@ -139,7 +139,7 @@ less full scale than the benches show, well inside the full-scale limit.
 synthesised netlist `build/logic/lierz_logic.v`, with `flow/config.mk` and the SDC `flow/lierz_logic.sdc`,
 into `build/flow/` (`make flow-png`, which also draws the picture below) or into the flow bench's run
 folder (`make flow`). It times the kit's slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with 5% early
-and late derates, repairs hold with a 50 ps margin, and runs on two threads. The die is 90.7 by 90.7 um at
+and late derates, repairs hold with a 50 ps margin, and runs on two threads. The die is 92.0 by 92.0 um at
 40% core utilisation.
 
 The SDC times the logic from ckl at its clk port, against two virtual clocks: the clk pin, 177 to 273 ps
@@ -147,8 +147,8 @@ ahead of ckl, and ck at the latches, 65 to 125 ps ahead of ckl (the clocks bench
 both corners, so each offset is the range from ff_cold's figure to the slow corners', and each check takes
 its worse end. d is launched on the clk pin's falling edge. b must settle the latch's setup plus the
 4.7 ps ck/ckb skew before ck rises, and hold until 150 ps after ck falls; r is the mirror on the other
-edges. The latch's setup (b 36.5 ps, r 46.6 ps) is the latch bench's at ss_hot; its hold is negative at
-every corner, so the window's 150 ps binds. mode and rst_n are asynchronous and keep a 2 ns bound.
+edges. The latch's setup and hold are the bounds that the latch bench's rows hold at every corner (setup
+50 ps, hold 0 ps; the bench's worst are 46.6 and -53.8 ps), so the window's 150 ps binds the hold. mode and rst_n are asynchronous and keep a 2 ns bound.
 
 The flow bench (`benches/flow.py`, a command bench with no corners) runs the flow script in its run folder
 and reads the flow's own reports: the final timing report (the flow's worst setup slack and worst hold
@@ -158,41 +158,62 @@ router's violations plus the nets that break the antenna rule; `worst_slack_ns` 
 hold slack at either corner. A section that is missing or unread fails the bench. `make flow-test`
 checks the parser on typed-in report excerpts.
 
-Run of the flow bench on commit 7a57fbb (`signoff sim signoff/lierz.toml flow`, 2026-12-23, 09:43 to
-09:45 UTC, 159 s of CPU time on two threads, 1.9 minutes of wall time), on the RTL with its
-asynchronous set still on the output registers:
+Run of the flow bench on the RTL of commit 6073db9 (`signoff sim signoff/lierz.toml flow`, 2026-12-23,
+11:45 to 11:47 UTC, 164 s of CPU time on two threads, 2.2 minutes of wall time):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack, ns | -0.481 | 1.005 |
-| worst hold slack, ns | 0.164 | 0.063 |
-| d's setup at the clk pin, ns (worst of both) | -0.196 | |
-| d's hold at the clk pin, ns (worst of both) | 0.663 | |
+| worst setup slack, ns | 0.010 | 1.117 |
+| worst hold slack, ns | 0.629 | 0.195 |
+| d's setup at the clk pin, ns (worst of both) | 1.239 | |
+| d's hold at the clk pin, ns (worst of both) | 0.574 | |
 | routing violations, antenna nets, antenna pins | 0, 0, 0 | |
-| cells (fill and tap cells left out), design area | 374, 5230 um^2 (70%) | |
+| cells (fill and tap cells left out), design area | 444, 5016 um^2 (65%) | |
 
-d must therefore be stable from 0.196 ns after to 0.663 ns after the clk pin's rising edge: its setup
-time is negative, because the logic samples it through clk to ckl and the clock tree (about 0.7 ns at the
-slow corner). The benches' falling-edge launch covers that window by more than 1 ns at each end. The
-setup miss is design review D2: a b register with an asynchronous set takes 1.24 ns from clock to output
-at the slow corner, and b[1] reaches its latch 0.48 ns late; d_q's set flip-flops miss the half period
-into B by 0.40 ns. The clock tree, two levels of clkbuf_16 and a clock inverter for the falling-edge
-registers, puts the registers' clocks 0.69 to 0.80 ns after ckl at the slow corner, so the outputs keep
-little setup margin once the registers are fast ones; their hold margin at the fast corner is above
-0.4 ns.
+d must therefore be stable from 1.239 ns before to 0.574 ns after the clk pin's rising edge. The
+benches launch d on the falling edge, 2 ns before the rising one, which leaves 0.76 ns of that side
+unused at the slow corner. The decoder sits ahead of d_q, in the half period that d has from the
+falling edge, so that the half-period path from d_q into B is a plain copy; the worst setup path is now
+B's register into b[19] at the latch, met by 10 ps at the slow corner: the clock tree puts B's
+falling-edge registers 0.87 ns after ckl there, and ck reaches the latches 65 to 125 ps ahead of ckl.
+Before the synchronous reset the flow gave -0.481 ns (run on commit 7a57fbb), and with it but the
+decoder behind d_q -0.025 ns (failure notes, section The logic's flow).
 
 ![routed logic](doc/lierz_logic_routed.png)
 
 ## The model
 
-`rtl/lierz_model.sv` is the real-number model's static part: the 35 cell currents (a constant real
-port, since Icarus takes no unpacked array parameter) steered to o1 or o2 by the code in the data phase
-and by the LFSR groups in DRRZ's zero phase, into the 25 ohm loads. The `model` command bench
-(`benches/model.py`) runs one operating point of bias and array for each corner and mismatch sample,
-every o pin at mid-swing, reads the 35 currents, runs the model on all 256 codes in Icarus, and prints
-endpoint INL and DNL and the unit's sigma(I)/I (the spread of the 31 MSB cells times sqrt(8)). Each of
-the 256 unit sources of the extracted array draws its own mismatch. `make model-test` checks it against
-hand calculations. The dynamic part (output impedance, switching errors, skew, the tone) is not built.
+`rtl/lierz_model.sv` is the real-number model, written as its equations. Static part: the 35 cell
+currents steered to outp or outn by the code in the data phase and by the LFSR groups in DRRZ's zero
+phase, into the 25 ohm loads. Dynamic part: each latch takes its input at its clock edge and moves its
+cell after a delay that depends on the edge, the direction and the value that the input had at the
+latch's previous edge of the same kind (the charge held in its clocked stacks), shifted with the number
+of MSB cells switching at that edge, plus the cell's own skew; the hand-over is a logistic edge of the
+cell's own width, with the charge that each side gains or loses on it; and each output node is
+C dV/dt = I - G (V - v_rest) - g_node V, with every cell's pin admittance at 60.55 MHz as it is steered.
+
+The `model` command bench (`benches/model.py`) takes every parameter from block runs of the same corner
+and mismatch sample, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: an operating point and AC runs of
+bias and array with every o pin at mid-swing (the 35 currents and the pins' admittances), and a
+transient of the top level without its logic, its outputs held at mid-swing, whose cells switch in a
+fixed pattern of twelve half periods (`benches/switching.py`: one cell alone, all 31 together, then a
+pattern in which each kind of event occurs at least ten times at each edge). A least-squares fit gives
+the delays, skews and count shifts; its residual prints as `switching_fit_ps`. The model then plays all
+256 codes (endpoint INL and DNL, the unit's sigma(I)/I) and the tone of the sfdr case in DRRZ and in NRZ
+(tests/cases/sfdr.txt and sfdr_nrz.txt), each record averaged over 1/32 of a period as the sfdr post
+does, and prints SFDR in both modes, `drrz_gain_db` (SFDR in DRRZ less SFDR in NRZ) and the largest spur
+that it adds to the tone's ideal pattern in each mode. `make model-test` checks the parts against hand
+calculations.
+
+The tone's own codes allow about 61 dBc, so SFDR and drrz_gain read the pattern, not the circuit (design
+review D4); what the circuit adds shows in the added spur, held by the project rows added_spur_model
+and added_spur_model_nrz (no mismatch, tt) and, against the transistors, agreement_added_spur. The
+`agreement` command bench runs the sfdr deck on transistors (extracted array) and the model from its
+own block runs side by side at tt, and prints both SFDRs, both added spurs and their differences.
+
+`make sweep` keeps the records too long for CI: the model's linearity over 60 samples and tones of 1 to
+63 cycles in 128 samples in both modes, written to the model records (`doc/model_records.md`) with their
+plots.
 
 ## Corners closed
 

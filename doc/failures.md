@@ -144,6 +144,12 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   0.22 LSB and DNL 0.12 LSB at worst, and the bias loop 76 deg of phase margin at tt with the 28% more gate
   capacitance on vbp.
 
+- **The model bench stopped on every run once the logic's reference left registers unknown.** The
+  reference gives b and r as unknown until their first edge in reset, and the model's stimulus wrote
+  each cycle's words as hexadecimal. Cause: the stimulus took the reference's cycles as they came.
+  Fix: before their first edge the reset words stand for the unknown ones, as the model's own first
+  line already had them.
+
 ## Crossing corners
 
 Figures from the first `make crossings` (each block's shortest bench at the crossings, schematic), at the
@@ -268,8 +274,19 @@ Figures from the flow bench (`benches/flow.py`) or the same flow on scratch netl
 - **The routed logic misses setup by 0.48 ns at the slow corner.** b[1] reaches its latch 0.48 ns after
   the latch's setup point, and the half period from d_q into B misses by 0.40 ns (flow bench on 7a57fbb).
   Cause: the registers that reset to 1 are set flip-flops, 1.24 ns from clock to output there (design
-  review D2). Fix: synchronous reset or the inverted bit stored on those registers, in the RTL; open until
-  then.
+  review D2). Three attempts, each a flow bench run at the flow's slow corner:
+  1. Synchronous reset on every register but the synchroniser (section Logic reset and the latch
+     window): the set flip-flops are gone, and the miss fell to a few tens of ps, still on the half
+     period from d_q through the decoder into B.
+  2. B's reset taken through d_q, which holds code 127 from the first rising edge in reset, so that no
+     reset multiplexer sits in front of B: -0.025 ns. The path left was d_q[4] (0.70 ns of clock tree)
+     through an or3_4 of 0.79 ns and an a21o into B's falling-edge register, and b[8] met by 0.02 ns.
+  3. The decoder moved ahead of d_q, into the half period that d has from the clk pin's falling edge,
+     so that B copies d_q: +0.010 ns (run on 6073db9's RTL), the worst path now B's register into b[19]
+     at the latch. d's setup at the clk pin grew from 0.118 to 1.239 ns, inside the 2 ns that the
+     falling-edge launch gives; the logic holds 121 flip-flops instead of 97.
+  The 10 ps left at the slow corner comes from the clock tree: B's registers see their clock 0.87 ns
+  after ckl, and ck reaches the latches up to 125 ps before ckl.
 - **The flow stopped at its synthesis step when `make flow` ran it.** Cause: the project Makefile exports
   SYNTH_SCRIPT for its own Yosys run, and the flow's Makefile reads a variable of that name, so it ran the
   project's script text as a file name. Fix: `flow/run.sh` unsets it, with the parent make's flags, before
