@@ -150,6 +150,15 @@ Each design failure met on the way: what failed, its cause, its fix. Figures com
   Fix: before their first edge the reset words stand for the unknown ones, as the model's own first
   line already had them.
 
+- **The model misses the transistors' third harmonic in NRZ by 13 dB.** At tt the sfdr deck with the tone
+  in NRZ (make plot-nrz, extracted array) adds -69.3 dBc at bin 35, the third harmonic folded, where the
+  model from its own block runs adds -82.7 dBc at worst (bin 62) and about 19 dB less than the
+  transistors at bin 35; in DRRZ the two agree within 0.2 dB (agreement bench). Cause: not found. The model
+  takes each pin's admittance at 60.55 MHz alone, so a cell's output conductance at the harmonics and a
+  settling of its inner nodes over the many cycles that NRZ holds a code are the first suspects. Fix:
+  none yet; the model's NRZ figures (the sweep's NRZ column, added_spur_model_nrz) read optimistic until
+  then.
+
 ## Crossing corners
 
 Figures from the first `make crossings` (each block's shortest bench at the crossings, schematic), at the
