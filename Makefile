@@ -154,7 +154,7 @@ flow-test:
 
 flow-png: logic
 	flow/run.sh build/flow
-	klayout -zz -r layout/plot_logic.py -rd gds=build/flow/results/sky130hd/lierz_logic/base/6_final.gds \
+	klayout -zz -r layout/picture.py -rd kind=logic -rd gds=build/flow/results/sky130hd/lierz_logic/base/6_final.gds \
 	    -rd png=doc/lierz_logic_routed.png
 
 # spectrum tests; the crossing corners, outside CI
@@ -178,4 +178,4 @@ extracted: layout
 	python3 layout/lean_netlist.py build/extracted/lierz_array.spice build/extracted/lierz_array_lean.spice
 
 layout-png: layout
-	klayout -zz -r layout/plot_array.py -rd gds=build/gds/lierz_array.gds -rd png=doc/lierz_array.png
+	klayout -zz -r layout/picture.py -rd kind=array -rd gds=build/gds/lierz_array.gds -rd png=doc/lierz_array.png

@@ -146,13 +146,11 @@ def log_currents(text, returncode):
 
 
 def log_admittances(text):
-    """Each AC run's pin admittances, siemens: the pin's source delivers what the pin draws, Y = -I / V."""
-    found = {}
-    for pin, real, imag in re.findall(r"(?m)^v(o[12]_\d+)#branch\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", text):
-        try:
-            found[pin] = -complex(float(real), float(imag))
-        except ValueError:
-            raise BenchError(f"the admittance at {pin} is not a number: {real}, {imag}") from None
+    """Each AC run's pin admittances, siemens."""
+    try:
+        found = switching.printed_admittances(text, r"v(o[12]_\d+)")
+    except switching.SwitchingError as error:
+        raise BenchError(str(error)) from None
     if missing := [pin for run in AC_RUNS for pin in run if pin not in found]:
         raise BenchError(f"the AC runs printed no current at {missing[0]}")
     return found

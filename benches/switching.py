@@ -162,15 +162,21 @@ def simulate(folder, header, netlist):
     return text
 
 
-def log_admittances(text):
-    """The output node's admittance at each output, siemens, from the two AC prints (vop, then von)."""
+def printed_admittances(text, names):
+    """Admittances, siemens, from the prints of AC runs with 1 V on the sources whose names match names (a
+    regular expression with one group, the key): the source delivers what its node draws, Y = -I / V."""
     found = {}
-    for name, real, imag in re.findall(r"(?m)^(vo[pn])#branch\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", text):
+    for name, real, imag in re.findall(rf"(?m)^{names}#branch\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", text):
         try:
-            # the source delivers the current that the node draws: Y = -I / V with V = 1
             found[name] = -complex(float(real), float(imag))
         except ValueError:
             raise SwitchingError(f"the admittance at {name} is not a number: {real}, {imag}") from None
+    return found
+
+
+def log_admittances(text):
+    """The output node's admittance at each output, from the two AC prints (vop, then von)."""
+    found = printed_admittances(text, r"(vo[pn])")
     if set(found) != {"vop", "von"}:
         raise SwitchingError(f"the switching run printed no AC current for {sorted({'vop', 'von'} - set(found))}")
     return found["vop"], found["von"]

@@ -341,7 +341,7 @@ CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 | `spice/` | the blocks, one a file: `lierz_bias`, `lierz_cell` (the 8I, 4I, 2I and 1I cells), `lierz_array`, `lierz_latch`, `lierz_clkbuf`, `lierz_load`, and the top level `lierz_dac` with the wire loads outside the array |
 | `rtl/` | `lierz_logic.sv`, the logic; `lierz_model.sv`, the real-number model |
 | `flow/` | `run.sh`, the logic's stock OpenROAD flow; its `config.mk`, the SDC `lierz_logic.sdc`, and `final_corners.tcl`, each corner's slack in the final report |
-| `layout/` | `lierz_array.py`, the array's drawing; `plot_array.py`, its picture; `plot_logic.py`, the routed logic's picture; `lean_netlist.py`, the benches' netlist of it without the shorted dummies |
+| `layout/` | `lierz_array.py`, the array's drawing; `picture.py`, the pictures of the drawn array and the routed logic; `lean_netlist.py`, the benches' netlist of it without the shorted dummies |
 | `benches/` | the ngspice decks and their scripts, the co-simulation include `logic.inc` with its case player, the logic's reference model `lierz_ref.py` and Icarus bench, the model bench, the flow bench, the crossings |
 | `signoff/` | `lierz.toml` (blocks, benches, project rows and corner, planted faults), `lierz_array.toml` (the drawn array), the locked limits, and `pending` |
 | `tests/` | `cases/` (the tone and the benches' cases, with their generators), `faults/` (planted faults), the model, spectrum and flow parser tests |
