@@ -86,8 +86,8 @@ def source(config, bench):
 
 
 def title(about):
-    """The row's about text up to its first colon, semicolon or parenthesis."""
-    return re.split(r"[:;(]", about, 1)[0].strip().rstrip(",")
+    """The row's about text up to its first colon, semicolon or opening parenthesis after a space."""
+    return re.split(r":\s|;|\s\(", about, 1)[0].strip().rstrip(",")
 
 
 def performance(folder, config, label):

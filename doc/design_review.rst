@@ -116,7 +116,8 @@ are in the README's results, from the run named there.
        holds and lead-ins shown to carry no information; the array simulated without its shorted
        dummies (README, Simulation time).
      - make test prints each run's CPU time, the decks over their budget and the sum, against 200
-       core-minutes: 162 in run D; pending deck_time.
+       core-minutes: 162 in run D, 370 in run E on a slower machine with the model's samples, the
+       agreement bench, the latch bench and the flow added; pending deck_time.
    * - D2
      - 49 dfstp_1 flip-flops (1.15 ns clock to output in the slow library) leave b about 1.5 ns
        after ck at the flow's slow corner, past the window.

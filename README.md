@@ -33,72 +33,29 @@ SystemVerilog, synthesised onto sky130_fd_sc_hd and co-simulated with the transi
 
 ## Results
 
-Run D is `.ci/run` on a clean clone of commit 801aa60 with an empty HOME (2026-12-23; verdict SIGNOFF
-OPEN, every failure on the pending list). In it every bench simulates the array's extracted netlist
-(capacitance only, from `layout/lierz_array.py`) with the other blocks' hand-written schematics, which
-carry junction areas and estimated wire loads; signoff's own table calls every row of this kind of
-configuration "schematic". The model rows run the real-number model on cell currents from the same
-extracted array. Corners: tt (1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high);
-ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); the project's ss_cold_rlow (ss, 1.71 V,
-0 C, low). "Worst" is the worst corner's figure.
+Run E is `.ci/run` on a clean clone of commit 1312472 with an empty HOME (2026-12-23, 14:42 to 15:41
+UTC): SIGNOFF PASS for lierz and for lierz_array, every row met, the three planted circuit and logic
+faults and the layout fault caught. The datasheet, written from that run's tables by its generator beside it in `doc/`, gives every row with its limit, worst figure, corner, range, source and run, and the
+plots. In brief, from run E: SFDR 60.81 dBc at worst (ss_cold_rlow, limit 48), the model within 0.18 dB
+of the transistors at tt (limit 3 dB), settling 0.942 ns (ss_hot, limit 1.2), full scale 0.4949 to
+0.4976 V, INL 0.216 and DNL 0.118 LSB over 30 samples, Z_o 183 kohm at ss_hot, power 22.9 mW at tt, the
+function error 0.032 LSB at worst, the routed logic's slack +0.010 ns. The stretch row sfdr_model gives
+58.9 dBc at worst; drrz_gain misses (-1.3 dB against 6 dB), because both SFDRs sit at the tone's own
+61 dBc (design review D4).
 
-| row | limit | worst | corner | range over corners | source | state |
-|---|---|---|---|---|---|---|
-| SFDR, 60.55 MHz, DRRZ, whole circuit and logic | >= 48 dBc | 60.81 dBc | ss_cold_rlow | 60.81 to 61.18 | extracted array | met |
-| MSB cell output impedance at 60.55 MHz, mid-swing | >= 100 kohm | 183.2 kohm | ss_hot | (ss_hot only) | extracted array | met |
-| INL, untrimmed, 30 mismatch samples | <= 0.5 LSB | 0.215 LSB | tt, sample 28 | 0.072 to 0.215 | model on extracted-array currents | met |
-| DNL, untrimmed, 30 mismatch samples | <= 0.3 LSB | 0.118 LSB | tt, sample 6 | 0.045 to 0.118 | model on extracted-array currents | met |
-| differential full scale | 0.45 to 0.55 V | 0.4949 V | ss_cold_rlow | 0.4949 to 0.4976 | extracted array | met |
-| full MSB step settles to 0.5 LSB, from the clock pin | <= 1.2 ns | 0.942 ns | ss_hot | 0.647 to 0.942 | extracted array | met |
-| power at 250 MS/s, DRRZ, the tone, logic on transistors | <= 55 mW | 22.70 mW (DAC 21.40, logic 1.30) | tt | (tt only) | extracted array | met |
-| model SFDR against the transistors | <= 3 dB | | tt | | model | not built (pending: model) |
-| model SFDR (stretch) | >= 54 dBc | | | | model | not built (pending: model) |
-| DRRZ over NRZ, model (stretch) | >= 6 dB | | | | model | not built (pending: model) |
-| function at tt, both window ends, DRRZ and NRZ | <= 0.5 LSB | 0.0177 LSB | tt | | extracted array | met |
-| function at every corner | <= 0.5 LSB | 0.0329 LSB | ss_cold_rlow | 0.0154 to 0.0329 | extracted array | met |
-| phase margin of the bias loop | >= 60 deg | 75.1 deg | ss_cold | 75.1 to 78.5 | extracted array | met |
-| start-up, 1 us and 100 us ramps from 0 V | <= 2 us | 1.06 us | ss_hot | 0.28 to 1.06 | extracted array | met |
-| logic bench: mismatches against the reference model | 0 | 0 | | | RTL and netlist, Icarus | met |
-| logic: unknown output bits after reset | 0 | 0 | | | RTL and netlist, Icarus | met |
-| flow: routing and antenna violations | 0 | 0 | | | routed logic, flow bench on 7a57fbb | met |
-| flow: worst slack, slow and fast, 5% derate | >= 0 ns | -0.481 ns | slow | slow -0.481, fast 0.063 | routed logic, flow bench on 7a57fbb | missed (pending: D2) |
-| project: switch source node excursion, MSB step | <= 50 mV | 27.7 mV | ss_cold_rlow | 17.8 to 27.7 | extracted array | met |
-| project: charge a cell fails to deliver through the hand-over | <= 4.7 fC | 0.226 fC | ss_cold_rlow | 0.114 to 0.226 | extracted array | met |
-| project: vbp and vbc movement through an MSB step | <= 0.2 mV | 0.187 mV | ss_cold_rlow | 0.099 to 0.187 | extracted array | met |
-| project: ck/ckb skew at the latches | <= 10 ps | 4.70 ps | ss_hot | 2.10 to 4.70 | extracted array | met |
-| project: ck duty cycle at a latch | 48 to 52 % | 50.13 % | ss_cold | 49.99 to 50.13 | extracted array | met |
-| project: sigma(I)/I of one unit source, mean of 30 samples | <= 1 % | 0.954 % | tt | | extracted array | met |
-| project (array): MSB cell output capacitance | <= 15 fF | 14.31 fF | ss_hot | 14.14 to 14.31 | extracted array | met |
-| project (array): load on an MSB cell's gate latch | <= 60 fF | 28.9 fF | ss_hot | 28.8 to 28.9 | extracted array | met |
+The transistor benches simulate the array's extracted netlist (capacitance only) with the other blocks'
+hand-written schematics, which carry junction areas and estimated wire loads; signoff's table calls every
+row of this configuration "schematic". Corners: tt (1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, resistors
+and capacitors high); ss_cold (ss, 1.71 V, 0 C, high); ff_cold (ff, 1.89 V, 0 C, low); the project's
+ss_cold_rlow (ss, 1.71 V, 0 C, low).
 
-signoff/lierz_array.toml in run D: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
-matched (361 devices, 144 ports), and the planted layout fault caught by LVS.
-
-More figures of run D:
-
-| figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_rlow |
-|---|---|---|---|---|---|
-| largest spur the circuit adds to its pattern, dBc (sfdr) | -74.5 | -72.4 | -71.9 | -77.5 | -72.4 |
-| clock pin to ckl, ps (clocks) | 216 | 270 | 273 | 177 | 273 |
-| ck at the latches less ckl, least and greatest, ps (clocks) | -91 to -83 | -120 to -111 | -125 to -109 | -72 to -65 | -125 to -109 |
-| logic outputs at the latch inputs after ck, early run, ps (function) | 177 to 199 | 232 to 256 | 233 to 269 | 151 to 166 | 234 to 269 |
-| logic outputs at the latch inputs after ck, late run, ps (function) | 1301 to 1322 | 1352 to 1380 | 1357 to 1390 | 1271 to 1287 | 1356 to 1390 |
-| loop unity-gain frequency, MHz (stability) | 8.0 | 5.8 | 7.8 | 9.8 | 7.2 |
-| MSB cell output capacitance and gate load, fF (zout) | | 14.3, 28.9 | | | |
-
-The test pattern alone, the ideal codes returned to zero, allows 61.1 dBc with its largest spur at bin 1;
-the circuit keeps 60.8 to 61.2 dBc, so SFDR reads the pattern. What the circuit adds to it is the
-record less the ideal pattern through the best delay and gain: -71.9 dBc at worst.
-
-![spectrum at tt](doc/spectrum_tt.png)
-
-The spectrum is run D's tt record, drawn by `benches/spectrum.py`.
-
-Input timing: the logic registers d at ckl's rising edge, which follows the clk pin's rising edge by 177
-to 273 ps (clocks bench) plus the logic's own clock tree. Every bench launches d on the falling edge of
-clk, so that d is stable from about 1.7 ns before to 1.7 ns after the clk pin's rising edge; the window
-that the routed logic needs at the pin is in section "The logic's flow". The latency is one sample; after
-reset the first two samples are not registered.
+CI time in run E: 370 core-minutes of runs against the budget's 200, and 56 minutes of wall time for the
+tests on 8 cores against 30 (sfdr 24 to 28 minutes a corner, the agreement bench's sfdr deck 22, each
+function deck 7.3 to 8.2, settling 8.7 to 9.9, the power bench's logic deck 15.5, a model sample 0.9 to
+1.2). The same decks took about half that in the last landed run (sfdr 12.4 minutes a corner, 145
+core-minutes in all) on another machine; on this one the fullscale deck alone took 99 s of CPU time
+against the 84 s in section Simulation time, and 2.4 minutes in run E. The budget stays open on the
+pending list (deck_time).
 
 ## The drawn array
 
@@ -349,18 +306,16 @@ CI (`.ci/run`) installs what it uses, builds from source and runs `make test`.
 
 ## Status
 
-What stands open is in `signoff/pending`, which `make test` prints: the model's dynamic part and the
-agreement bench (rows agreement, sfdr_model and drrz_gain), the flow's slack (row flow_slack, until the
-output registers lose their asynchronous set), the second circuit fault, the
-output capacitance at the fast hot crossings, and three of the plan's budgets: the CPU time of the power
-bench's logic deck and of the settling deck (8.0 and up to 5.4 minutes against 5), start-up at ss_hot
-(1.06 us against 1 us; the row's limit is 2 us), since the 40 pF that holds vbc through an MSB step
-settles through the vbc branch, and the static switch source node at ss_cold (0.97 V against 0.9 V).
-The bias-step row holds with little margin: 0.187 mV at ss_cold_rlow in run D, 0.194 mV with tighter
-tolerances (section Simulation time), against 0.2 mV. The mismatch samples of run D are a new draw of
-the same seeds, since the simulated array lost its dummies (run B: INL 0.216, DNL 0.122 LSB, unit
-0.930%).
+What stands open is in `signoff/pending`, which `make test` prints; none of it fails a row: the output
+capacitance at the fast hot crossings; the CI-time budget (run E: 370 core-minutes and 56 minutes of wall
+time on this machine); start-up at ss_hot (1.06 us against the plan's 1 us; the row's limit is 2 us) and
+the static switch source node at ss_cold (0.97 V against 0.9 V), two of the plan's budgets; the model's
+agreement with the transistors in NRZ (13 dB apart at the folded third harmonic), which no row holds yet;
+and the stretch row drrz_gain. The bias-step row holds with little margin: 0.188 mV at ss_cold_rlow in run
+E against 0.2 mV, and the window's late end by 3.8 ps there.
 
 Planted faults (`tests/faults/`, each a patch that signoff applies to a copy): the bias generator's start
 branch tied to vss, caught by the start-up row; the thermometer decoder off by one, caught by the logic
-bench; one unit's drain on its neighbour's track in the drawing, caught by LVS.
+bench; the latch's x multiplexer with its clocked devices at the rails, caught by the model's NRZ added
+spur (-55.1 dBc against -61, model bench at tt on a patched copy); one unit's drain on its neighbour's
+track in the drawing, caught by LVS.

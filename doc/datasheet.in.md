@@ -75,6 +75,13 @@ and that is where the gain of DRRZ over NRZ shows.
 |---|---|---|---|---|---|---|---|---|
 {lierz_rows}
 
+The rows sfdr, sfdr_model, drrz_gain and agreement read the tone's pattern; agreement_added_spur,
+added_spur_model and added_spur_model_nrz read what the circuit adds to it. The model agrees with the
+transistors in DRRZ (within 0.2 dB in both SFDR and added spur), but not yet in NRZ: the sfdr deck with
+the tone in NRZ at tt (`make plot-nrz`, outside CI) adds -69.3 dBc at the folded third harmonic, where
+the model adds -82.7 dBc at worst, so the model's NRZ figures read optimistic (failure notes, section
+Model and mismatch; pending).
+
 The drawn array alone (its own configuration, DRC and LVS clean):
 
 | row | kind | limit | worst | where | range | source | run | status |
@@ -83,8 +90,10 @@ The drawn array alone (its own configuration, DRC and LVS clean):
 
 ## Plots
 
-Each plot names its run in its caption file or title; they are drawn by `make plots` (transistors) and
-`make sweep` (model), outside CI.
+The plots are drawn outside CI on commit 0ef3855's circuit, by `make plots` (transistors: the spectra at
+tt, the settling step at tt, the output impedance at ss_hot) and `make sweep` (the model, whose records
+name their run), with the array's and the routed logic's pictures from `make layout-png` and
+`make flow-png`.
 
 | plot | what it shows |
 |---|---|
