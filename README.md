@@ -39,8 +39,9 @@ lierz: the power bench's logic deck still instantiates the old clock buffer and 
 setup reads 55.3 and 74.8 ps at ss_hot on the extracted row (limit 50), the model's added spur is 4.85 dB
 from the transistors' at tt (limit 3), and the model's skew row misses under mismatch; all four stand in
 `signoff/pending` with their figures. Every other row held, the three planted faults of lierz were caught,
-and the runs took 300 core-minutes and 53 minutes of wall time on 8 cores. The datasheet and the figures
-below are still run E's, before the row was drawn.
+and the runs took 300 core-minutes and 53 minutes of wall time on 8 cores. The figures below are still run
+E's, before the row was drawn, and so are the datasheet's but for the rows that run F missed, which it
+gives as missed with run F's figures, and the power row, which reads as not measured on this design.
 
 Run E is `.ci/run` on a clean clone of commit 1312472 with an empty HOME (2026-12-23, 14:42 to 15:41
 UTC): SIGNOFF PASS for lierz and for lierz_array, every row met, the three planted circuit and logic

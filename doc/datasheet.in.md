@@ -78,11 +78,13 @@ and that is where the gain of DRRZ over NRZ shows.
 {lierz_rows}
 
 The rows sfdr, sfdr_model, drrz_gain and agreement read the tone's pattern; agreement_added_spur,
-added_spur_model and added_spur_model_nrz read what the circuit adds to it. The model agrees with the
-transistors in DRRZ (within 0.2 dB in both SFDR and added spur), but not yet in NRZ: the sfdr deck with
-the tone in NRZ at tt (`make plot-nrz`, outside CI) adds -69.3 dBc at the folded third harmonic, where
-the model adds -82.7 dBc at worst, so the model's NRZ figures read optimistic (failure notes, section
-Model and mismatch; pending).
+added_spur_model and added_spur_model_nrz read what the circuit adds to it. On run E's circuit, commit
+1312472, before the clock buffer and latches were resized and the drivers row was drawn, the model agreed
+with the transistors in DRRZ within 0.2 dB in both SFDR and added spur; the rows agreement and
+agreement_added_spur above give this run's figures. The model does not agree in NRZ yet: the sfdr deck
+with the tone in NRZ at tt (`make plot-nrz`, outside CI) adds -69.3 dBc at the folded third harmonic,
+where the model adds -82.7 dBc at worst, so the model's NRZ figures read optimistic (failure notes,
+section Model and mismatch; pending).
 
 The drawn array alone (its own configuration, DRC and LVS clean):
 

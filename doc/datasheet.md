@@ -1,9 +1,20 @@
 # Lierz datasheet
 
-<!-- doc/datasheet.py writes doc/datasheet.md from this template and one sign-off run; edit these two. -->
+<!-- doc/datasheet.py wrote this file from doc/datasheet.in.md and run E's sign-off folders. The rows of run F
+and the power row's status were then written in from signoff/pending, because run F's folders were not kept.
+The next run on the landed design replaces the whole file: edit the template and the generator, not this file. -->
 
-Every figure here comes from run E, `.ci/run` on a clean clone of commit 1312472 with an empty HOME (2026-12-23, 14:42 to 15:41 UTC; SIGNOFF PASS for lierz and lierz_array), through signoff's `spec/table.md` and `spec/values.csv` and the figures
-that the clocks and flow benches printed in the same run; `doc/datasheet.py` wrote the tables.
+Every figure here but those of the rows whose run reads F comes from run E, `.ci/run` on a clean clone of
+commit 1312472 with an empty HOME (2026-12-23, 14:42 to 15:41 UTC; SIGNOFF PASS for lierz and lierz_array),
+through signoff's `spec/table.md` and `spec/values.csv` and the figures that the clocks and flow benches
+printed in the same run; `doc/datasheet.py` wrote the tables. Run E's circuit predates the landed design, in
+which the clock buffer is four times wider, the latches are resized for cell-to-cell skew under mismatch and
+the drivers row is drawn. Run F, `.ci/run` on a clean clone of commit ab0478d with an empty HOME (2026-12-24,
+02:19 to 03:14 UTC; SIGNOFF FAIL for lierz, SIGNOFF PASS for lierz_array and lierz_drivers), is the first on
+the landed design. It missed the rows latch_setup_b, latch_setup_r, agreement_added_spur and the new row
+model_skew, which read below as missed with run F's figures as the pending list gives them. Its power bench
+gave no value, so the power row reads as not measured on this design. Every other row held its limit in run
+F, and its figure here is still run E's.
 
 ## Design
 
@@ -79,7 +90,7 @@ and that is where the gain of DRRZ over NRZ shows.
 | dnl: DNL, untrimmed, model with the cell currents of each mismatch sample | locked | at most 0.3 LSB | 0.1184 | tt sample 6 | 0.04538 to 0.1184 | model, from block runs on the extracted array | E | met |
 | fullscale: differential full scale, code 255 less code 0, settled data phase, transistors | locked | at least 0.45, at most 0.55 V | 0.4949 | ss_cold_rlow | 0.4949 to 0.4976 | transistors: extracted array, schematic blocks | E | met |
 | settling: full MSB step | locked | at most 1.2 ns | 0.9419 | ss_hot | 0.6467 to 0.9419 | transistors: extracted array, schematic blocks | E | met |
-| power: supply power at 250 MS/s, DRRZ on, 60.55 MHz tone, analog blocks and logic on transistors | locked | at most 55 mW | 22.91 | tt |  | transistors: extracted array, schematic blocks | E | met |
+| power: supply power at 250 MS/s, DRRZ on, 60.55 MHz tone, analog blocks and logic on transistors | locked | at most 55 mW |  | tt |  | transistors: extracted array and drivers row, schematic blocks | F | not measured on this design; 22.91 mW in run E, the circuit of commit 1312472, before the clock buffer and latches were resized |
 | agreement: model SFDR against transistor SFDR at 60.55 MHz, DRRZ on, absolute difference | locked | at most 3 dB | 0.1794 | tt |  | model and transistors, extracted array | E | met |
 | sfdr_model: model SFDR at 60.55 MHz, DRRZ on, with the cell currents of each mismatch sample | stretch | at least 54 dBc | 58.88 | tt sample 8 | 58.88 to 61.72 | model, from block runs on the extracted array | E | met (stretch) |
 | drrz_gain: model SFDR with DRRZ on less SFDR in NRZ mode, 60.55 MHz | stretch | at least 6 dB | -1.317 | tt sample 8 | -1.317 to 1.183 | model, from block runs on the extracted array | E | missed (stretch) |
@@ -96,22 +107,33 @@ and that is where the gain of DRRZ over NRZ shows.
 | bias_step: largest movement of vbp or vbc through a full MSB step and its hold | project | at most 0.2 mV | 0.1882 | ss_cold_rlow | 0.09940 to 0.1882 | transistors: extracted array, schematic blocks | E | met |
 | clock_skew: largest ck/ckb crossing difference at any latch, both edges | project | at most 10 ps | 4.696 | ss_hot | 2.105 to 4.696 | transistors: extracted array, schematic blocks | E | met |
 | clock_duty: duty cycle of ck at a latch | project | at least 48, at most 52 % | 50.13 | ss_cold | 49.99 to 50.13 | transistors: extracted array, schematic blocks | E | met |
-| latch_setup_b: MUX latch setup of b before ck rises, its output crossing moved by at most 15 ps | project | at most 50 ps | 36.50 | ss_hot | 19.44 to 36.50 | transistors: extracted array, schematic blocks | E | met |
-| latch_setup_r: MUX latch setup of r before ck falls, as latch_setup_b | project | at most 50 ps | 46.64 | ss_hot | 24.01 to 46.64 | transistors: extracted array, schematic blocks | E | met |
+| latch_setup_b: MUX latch setup of b before ck rises, its output crossing moved by at most 15 ps | project | at most 50 ps | 55.3 | ss_hot |  | transistors: extracted array and drivers row, schematic blocks | F | missed |
+| latch_setup_r: MUX latch setup of r before ck falls, as latch_setup_b | project | at most 50 ps | 74.8 | ss_hot | 46.1 to 74.8 | transistors: extracted array and drivers row, schematic blocks | F | missed |
 | latch_hold_b: MUX latch hold of b after ck falls, its output crossing moved by at most 15 ps and no gate glitch over 50 mV | project | at most 0 ps | -53.76 | ff_cold | -74.51 to -53.76 | transistors: extracted array, schematic blocks | E | met |
 | latch_hold_r: MUX latch hold of r after ck rises, as latch_hold_b | project | at most 0 ps | -53.89 | ff_cold | -79.35 to -53.89 | transistors: extracted array, schematic blocks | E | met |
 | window_late_end: the function bench's late run puts the latest change of b and r at the latch inputs at or past the interface window's late end, T/2 less the latch's setup less the clock skew | project | at least 0 ps | 3.800 | ss_cold_rlow | 3.800 to 11.10 | transistors: extracted array, schematic blocks | E | met |
 | unit_sigma: sigma(I)/I of one unit source | project | at most 1 % | 0.9545 | tt, mean of 30 samples |  | model, from block runs on the extracted array | E | met |
-| agreement_added_spur: largest spur that the model adds to its ideal pattern against the transistors' | project | at most 3 dB | 0.1840 | tt |  | model and transistors, extracted array | E | met |
+| model_skew: cell-to-cell switching skew of the 31 MSB cells in the model's switching fit, latest less earliest over both clock edges and both ways, in every mismatch sample | project | at most 5 ps | 6.34 | tt, 30 samples | 3.46 to 6.34 | model, from block runs on the extracted array and drivers row | F | missed |
+| agreement_added_spur: largest spur that the model adds to its ideal pattern against the transistors' | project | at most 3 dB | 4.85 | tt |  | model and transistors, extracted array and drivers row | F | missed |
 | added_spur_model: largest spur that the model adds to the tone's ideal pattern in DRRZ, no mismatch | project | at most -61 dBc | -74.64 | tt |  | model, from block runs on the extracted array | E | met |
 | added_spur_model_nrz: largest spur that the model adds to the tone's ideal pattern in NRZ, no mismatch, below the pattern's own largest spur | project | at most -61 dBc | -82.67 | tt |  | model, from block runs on the extracted array | E | met |
 
+The power bench's transistor-level logic deck still instantiates the clock buffer as a block of its own,
+which the drawn drivers row now holds, so in run F it stopped and gave no value. On the landed design the
+power row has no figure until that bench runs on the drawn row.
+
+In run E the rows that run F missed read 36.50 ps (latch_setup_b), 46.64 ps (latch_setup_r) and
+0.1840 dB (agreement_added_spur); model_skew was not a row yet. The latch's setup grew because the drawn
+b/r and sp/sn wiring slows the skew-sized latch's data path, which the schematic drivers row did not show.
+The cause of the added spur's error is not analysed yet (failure notes, section The drivers row; pending).
+
 The rows sfdr, sfdr_model, drrz_gain and agreement read the tone's pattern; agreement_added_spur,
-added_spur_model and added_spur_model_nrz read what the circuit adds to it. The model agrees with the
-transistors in DRRZ (within 0.2 dB in both SFDR and added spur), but not yet in NRZ: the sfdr deck with
-the tone in NRZ at tt (`make plot-nrz`, outside CI) adds -69.3 dBc at the folded third harmonic, where
-the model adds -82.7 dBc at worst, so the model's NRZ figures read optimistic (failure notes, section
-Model and mismatch; pending).
+added_spur_model and added_spur_model_nrz read what the circuit adds to it. On run E's circuit, commit
+1312472, the model agreed with the transistors in DRRZ within 0.2 dB in both SFDR and added spur. On the
+landed design run F puts the two added spurs 4.85 dB apart, while the two SFDRs stay within the agreement
+row's 3 dB. The model does not agree in NRZ yet: the sfdr deck with the tone in NRZ at tt (`make plot-nrz`,
+outside CI) adds -69.3 dBc at the folded third harmonic, where the model adds -82.7 dBc at worst, so the
+model's NRZ figures read optimistic (failure notes, section Model and mismatch; pending).
 
 The drawn array alone (its own configuration, DRC and LVS clean):
 
