@@ -123,9 +123,10 @@ which the drawn drivers row now holds, so in run F it stopped and gave no value.
 power row has no figure until that bench runs on the drawn row.
 
 In run E the rows that run F missed read 36.50 ps (latch_setup_b), 46.64 ps (latch_setup_r) and
-0.1840 dB (agreement_added_spur); model_skew was not a row yet. The latch's setup grew because the drawn
-b/r and sp/sn wiring slows the skew-sized latch's data path, which the schematic drivers row did not show.
-The cause of the added spur's error is not analysed yet (failure notes, section The drivers row; pending).
+0.1840 dB (agreement_added_spur); model_skew was not a row yet. The drawn b/r and sp/sn wiring is the
+suspected cause of the latch's longer setup on the extracted drivers row, where the schematic row met, but
+no run has yet separated its share. The cause of the added spur's error is not analysed yet (failure
+notes, section The drivers row; pending).
 
 The rows sfdr, sfdr_model, drrz_gain and agreement read the tone's pattern; agreement_added_spur,
 added_spur_model and added_spur_model_nrz read what the circuit adds to it. On run E's circuit, commit

@@ -426,9 +426,9 @@ schematic with the extracted array, "extracted" the drawn row (capacitance only 
   samples reached 7.0 ps: the drawn sp/sn wiring (12 fF a net and 1.8 fF between them) slows the turn-off
   edge more than the turn-on edge, so the gates cross higher.
 - **Latch setup 55.3 ps (b) and 74.8 ps (r) at ss_hot on the extracted row** (run F, `.ci/run` of
-  ab0478d), against 50 ps, where the schematic drivers gave 31.0 and 39.8 ps. Cause: the drawn b/r
-  wiring (16 to 19.5 fF a port) and the sp/sn wiring slow the skew-sized latch's data path. Fix: none
-  yet; listed as pending.
+  ab0478d), against 50 ps, where the schematic drivers gave 31.0 and 39.8 ps. Cause, suspected and not
+  yet separated by a run: the drawn b/r wiring (16 to 19.5 fF a port) and the sp/sn wiring slow the
+  skew-sized latch's data path. Fix: none yet; listed as pending.
 - **The power bench gave no value in run F.** Its transistor-level logic deck still instantiates
   lierz_clkbuf as a block of its own, which the drivers row now holds, and stopped with an unknown
   subcircuit. Fix: none yet; the bench has to take lierz_drivers as the other benches do. Until then the
